@@ -1,0 +1,52 @@
+caylog small-signal gain and offset-loop corner
+.include spice/caylog.spice
+
+.param md=1
+vdd vdd 0 {vdd}
+vmode mode 0 {vdd*md}
+
+* 1k differential source at 0.75 V common mode
+vcm cm 0 0.75
+vsp sp cm dc 0 ac 0.5
+vsn sn cm dc 0 ac -0.5
+rsp sp inp 500
+rsn sn inn 500
+
+xdut vdd 0 inp inn mode out rssi caylog
+xload outb out vdd 0 sg13g2_inv_1
+cout out 0 10f
+crssi rssi 0 2p
+
+.control
+save v(xdut.c7p) v(xdut.c7n) v(inp) v(inn)
+foreach mode 0 1
+  alterparam md=$mode
+  reset
+  op
+  * the loop must hold cell 7 near balance, or the operating point is wrong
+  set opbad = 0
+  if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05
+    set opbad = 1
+    echo "error: mode $mode operating point leaves cell 7 unbalanced"
+  end
+  ac dec 40 100 200meg
+  let gain = db((v(xdut.c7p) - v(xdut.c7n)) / (v(inp) - v(inn)))
+  if $mode = 0
+    meas ac gain_m0_db find gain at=200k
+    meas ac peak_m0_db max gain
+    let corner = peak_m0_db - 3
+    meas ac fhp when gain=corner rise=1
+    let fhp_m0_khz = fhp / 1e3
+    print fhp_m0_khz
+    if $opbad > 0
+      echo "gain_m0_db = 0"
+    end
+  else
+    meas ac gain_m1_db find gain at=2meg
+    if $opbad > 0
+      echo "gain_m1_db = 0"
+    end
+  end
+end
+.endc
+.end

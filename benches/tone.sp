@@ -1,0 +1,51 @@
+caylog 1 mV tone with 15 mV input offset, both modes
+.include spice/caylog.spice
+
+.param md=0 ftone=100e3
+vdd vdd 0 {vdd}
+vmode mode 0 {vdd*md}
+
+* offset of 15 mV differential, 1 mV peak tone
+vcm cm 0 0.75
+bsp sp cm v = 7.5m + 0.5m * sin(2 * pi * ftone * time)
+bsn sn cm v = -7.5m - 0.5m * sin(2 * pi * ftone * time)
+rsp sp inp 500
+rsn sn inn 500
+
+xdut vdd 0 inp inn mode out rssi caylog
+xload outb out vdd 0 sg13g2_inv_1
+cout out 0 10f
+crssi rssi 0 2p
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(xdut.cout) v(xdut.c7p) v(xdut.c7n)
+
+op
+let balance = abs(v(xdut.c7p) - v(xdut.c7n))
+echo "mode 0 cell 7 balance $&balance V"
+tran 20n 200u 0 100n
+meas tran cout_low_m0_v min v(xdut.cout) from=50u
+meas tran cout_high_m0_v max v(xdut.cout) from=50u
+meas tran out_low_m0_v min v(out) from=50u
+meas tran out_high_m0_v max v(out) from=50u
+let out = v(out)
+wrdata tone_m0.txt out
+
+alterparam md=1
+alterparam ftone=5e6
+reset
+op
+let balance = abs(v(xdut.c7p) - v(xdut.c7n))
+echo "mode 1 cell 7 balance $&balance V"
+tran 0.5n 4u 0 2n
+meas tran cout_low_m1_v min v(xdut.cout) from=1u
+meas tran cout_high_m1_v max v(xdut.cout) from=1u
+meas tran out_low_m1_v min v(out) from=1u
+meas tran out_high_m1_v max v(out) from=1u
+let out = v(out)
+wrdata tone_m1.txt out
+.endc
+.end

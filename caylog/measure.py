@@ -1,0 +1,71 @@
+import numpy as np
+
+from .waves import WaveError, crossings
+
+
+def rssi_line(levels_db, rssi):
+    """Least-squares line of the RSSI against the input level in dB.
+
+    Returns the slope in V/dB, the intercept in V and the largest deviation
+    from the line, in dB of input."""
+    levels = np.asarray(levels_db, dtype=float)
+    values = np.asarray(rssi, dtype=float)
+    if levels.shape != values.shape or levels.ndim != 1:
+        raise WaveError("levels and RSSI values differ in shape")
+    if len(levels) < 3:
+        raise WaveError("a line fit needs three levels or more")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values))):
+        raise WaveError("a level or RSSI value is not finite")
+    if len(set(levels.tolist())) != len(levels):
+        raise WaveError("levels repeat")
+
+    slope, intercept = np.polyfit(levels, values, 1)
+    if not slope > 0:
+        raise WaveError(f"RSSI does not rise with the input (slope {slope:.4g} V/dB)")
+    error_db = (values - (slope * levels + intercept)) / slope
+    return float(slope), float(intercept), float(np.max(np.abs(error_db)))
+
+
+def edges(t, v, level, start, stop):
+    rising = crossings(t, v, level, 1)
+    falling = crossings(t, v, level, -1)
+    keep = lambda times: times[(times >= start) & (times <= stop)]
+    return keep(rising), keep(falling)
+
+
+def frequency(t, v, level, start, stop):
+    """Mean frequency from the rising edges inside [start, stop]; 0 when fewer than two."""
+    rising, _ = edges(t, v, level, start, stop)
+    if len(rising) < 2:
+        return 0.0
+    return float((len(rising) - 1) / (rising[-1] - rising[0]))
+
+
+def duty_cycle(t, v, level, start, stop):
+    """High time over period, averaged over the whole periods between the first and last rising edge."""
+    rising, falling = edges(t, v, level, start, stop)
+    if len(rising) < 2:
+        raise WaveError("fewer than two rising edges, so no whole period")
+    first, last = rising[0], rising[-1]
+    inside = falling[(falling > first) & (falling < last)]
+    if len(inside) != len(rising) - 1:
+        raise WaveError(f"{len(rising) - 1} periods but {len(inside)} falling edges inside them")
+    high = np.sum(inside - rising[:-1])
+    return float(high / (last - first))
+
+
+def settled_duty(current_high, current_low):
+    """Duty at which an integrator fed +current_high while high and current_low while low holds still."""
+    if current_high * current_low >= 0:
+        raise WaveError("the two phase currents do not have opposite signs, so no duty balances them")
+    return float(current_low / (current_low - current_high))
+
+
+def worst(values, centre):
+    """The value farthest from centre; the first of equals."""
+    values = list(values)
+    if not values:
+        raise WaveError("nothing to choose from")
+    if not all(np.isfinite(values)):
+        raise WaveError("a value is not finite")
+    return max(values, key=lambda value: abs(value - centre))
