@@ -18,16 +18,19 @@ cout out 0 10f
 crssi rssi 0 2p
 
 .control
-save v(xdut.c7p) v(xdut.c7n) v(inp) v(inn)
+save v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn) v(inp) v(inn)
 foreach mode 0 1
   alterparam md=$mode
   reset
+  * a second op starts from the first one's result, which ngspice may have
+  * reached only by its transient fallback, and converges by newton or gmin stepping
   op
-  * the loop must hold cell 7 near balance, or the operating point is wrong
+  op
+  * a transient fallback leaves the loop or the bias unsettled
   set opbad = 0
-  if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05
+  if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
     set opbad = 1
-    echo "error: mode $mode operating point leaves cell 7 unbalanced"
+    echo "error: mode $mode operating point not settled"
   end
   ac dec 40 100 200meg
   let gain = db((v(xdut.c7p) - v(xdut.c7n)) / (v(inp) - v(inn)))

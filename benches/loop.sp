@@ -70,7 +70,15 @@ crssi RSSI 0 2p
 foreach mode 0 1
   alterparam md=$mode
   reset
+  * a second op starts from the first one's result, which ngspice may have
+  * reached only by its transient fallback, and converges by newton or gmin stepping
   op
+  op
+  * a transient fallback leaves the loop or the bias unsettled
+  if abs(v(c7p) - v(c7n)) > 0.05 | v(vref) < 0.6 | v(vref) > 0.9 | v(corp) + v(corn) < 1.1
+    echo "error: operating point not settled"
+    echo "pm_deg = 0"
+  end
   ac dec 40 1 100meg
   * loop gain with the inversion of the loop removed
   let loopgain = -(v(CORPI) - v(CORNI)) / (v(CORP) - v(CORN))
@@ -80,10 +88,12 @@ foreach mode 0 1
   meas ac phase_cross find phase at=fcross
   let margin = 180 + phase_cross
   echo "mode $mode crossing $&fcross Hz margin $&margin deg"
+  set margin_$mode = "$&margin"
 end
-let pm_deg = ac1.margin
-if ac2.margin < pm_deg
-  let pm_deg = ac2.margin
+* the worse mode, kept in variables because each reset starts new plots
+let pm_deg = $margin_0
+if $margin_1 < $margin_0
+  let pm_deg = $margin_1
 end
 echo "pm_deg = $&pm_deg"
 .endc

@@ -7,8 +7,9 @@ vmode mode 0 {vdd}
 
 * stepped tone, peak differential amplitude on node amplitude
 vcm cm 0 0.75
-bsp sp cm v = 0.5 * v(amplitude) * sin(2 * pi * 5e6 * time)
-bsn sn cm v = -0.5 * v(amplitude) * sin(2 * pi * 5e6 * time)
+vcarrier carrier 0 sin(0 1 5meg)
+bsp sp cm v = 0.5 * v(amplitude) * v(carrier)
+bsn sn cm v = -0.5 * v(amplitude) * v(carrier)
 rsp sp inp 500
 rsn sn inn 500
 
@@ -17,11 +18,23 @@ xload outb out vdd 0 sg13g2_inv_1
 cout out 0 10f
 crssi rssi 0 2p
 
-.options method=gear reltol=1e-4
+* one 5 dB step is 20 mV of rssi, so reltol 1e-3 is fine and keeps the staircase short
+* first-order gear, because second order stalled with "timestep too small" at inp near
+* random zero crossings of the input
+.options method=gear maxord=1 reltol=1e-3
 .control
-save v(rssi)
+save v(rssi) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
+* a second op starts from the first one's result, which ngspice may have
+* reached only by its transient fallback, and converges by newton or gmin stepping
 op
-tran 2n 81u 0 10n
+op
+* a transient fallback leaves the loop or the bias unsettled
+if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
+  echo "error: operating point not settled"
+  echo "err_db = 99"
+end
+
+tran 2n 38u 0 10n
 let rssi = v(rssi)
 set wr_singlescale
 set wr_vecnames

@@ -16,8 +16,16 @@ crssi rssi 0 2p
 
 .options method=gear reltol=1e-4
 .control
-save i(vdd)
+save i(vdd) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
+* a second op starts from the first one's result, which ngspice may have
+* reached only by its transient fallback, and converges by newton or gmin stepping
 op
+op
+* a transient fallback leaves the loop or the bias unsettled
+if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
+  echo "error: operating point not settled"
+  echo "idd_m1_ma = 99"
+end
 tran 10n 5u
 meas tran idd1 avg i(vdd) from=1u to=5u
 let idd_m1_ma = -idd1 * 1e3
@@ -25,6 +33,12 @@ print idd_m1_ma
 alterparam md=0
 reset
 op
+op
+* a transient fallback leaves the loop or the bias unsettled
+if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
+  echo "error: operating point not settled"
+  echo "idd_m0_ma = 99"
+end
 tran 10n 5u
 meas tran idd0 avg i(vdd) from=1u to=5u
 let idd_m0_ma = -idd0 * 1e3

@@ -7,8 +7,8 @@ vmode mode 0 {vdd*md}
 
 * offset of 15 mV differential, 1 mV peak tone
 vcm cm 0 0.75
-bsp sp cm v = 7.5m + 0.5m * sin(2 * pi * ftone * time)
-bsn sn cm v = -7.5m - 0.5m * sin(2 * pi * ftone * time)
+vsp sp cm sin(7.5m 0.5m {ftone})
+vsn sn cm sin(-7.5m -0.5m {ftone})
 rsp sp inp 500
 rsn sn inn 500
 
@@ -17,15 +17,25 @@ xload outb out vdd 0 sg13g2_inv_1
 cout out 0 10f
 crssi rssi 0 2p
 
-.options method=gear reltol=1e-4
+* first-order gear, because second order stalled with "timestep too small" at inp near
+* random zero crossings of the input
+.options method=gear maxord=1 reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.cout) v(xdut.c7p) v(xdut.c7n)
+save v(out) v(xdut.cout) v(xdut.vref) v(xdut.corp) v(xdut.corn) v(xdut.c7p) v(xdut.c7n)
 
+* a second op starts from the first one's result, which ngspice may have
+* reached only by its transient fallback, and converges by newton or gmin stepping
+op
 op
 let balance = abs(v(xdut.c7p) - v(xdut.c7n))
 echo "mode 0 cell 7 balance $&balance V"
+* a transient fallback leaves the loop or the bias unsettled
+if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
+  echo "error: operating point not settled"
+  echo "freq_err_pct = 100"
+end
 tran 20n 200u 0 100n
 meas tran cout_low_m0_v min v(xdut.cout) from=50u
 meas tran cout_high_m0_v max v(xdut.cout) from=50u
@@ -38,8 +48,14 @@ alterparam md=1
 alterparam ftone=5e6
 reset
 op
+op
 let balance = abs(v(xdut.c7p) - v(xdut.c7n))
 echo "mode 1 cell 7 balance $&balance V"
+* a transient fallback leaves the loop or the bias unsettled
+if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
+  echo "error: operating point not settled"
+  echo "freq_err_pct = 100"
+end
 tran 0.5n 4u 0 2n
 meas tran cout_low_m1_v min v(xdut.cout) from=1u
 meas tran cout_high_m1_v max v(xdut.cout) from=1u

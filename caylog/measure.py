@@ -1,6 +1,6 @@
 import numpy as np
 
-from .waves import WaveError, crossings
+from .waves import WaveError, crossings, window_average
 
 
 def rssi_line(levels_db, rssi):
@@ -54,11 +54,40 @@ def duty_cycle(t, v, level, start, stop):
     return float(high / (last - first))
 
 
-def settled_duty(current_high, current_low):
-    """Duty at which an integrator fed +current_high while high and current_low while low holds still."""
-    if current_high * current_low >= 0:
-        raise WaveError("the two phase currents do not have opposite signs, so no duty balances them")
-    return float(current_low / (current_low - current_high))
+def uniform(t, start, stop, points=20000):
+    if not stop > start:
+        raise WaveError(f"empty window {start}..{stop}")
+    return np.linspace(start, stop, points)
+
+
+def period_average(t, drive, current, start, stop):
+    """Duty of drive and mean current over the whole periods of drive inside [start, stop]."""
+    rising, _ = edges(t, drive, 0.0, start, stop)
+    duty = duty_cycle(t, drive, 0.0, start, stop)
+    return duty, window_average(t, current, rising[0], rising[-1])
+
+
+def implied_duty(t, drive, current, first, second):
+    """Duty of drive at which the integrator current averages to zero.
+
+    The two windows hold the same tone with different input offsets, so their
+    duties and mean currents give the current's slope against duty, whatever
+    the integrator's own lag. Returns the settled duty and the first window's duty."""
+    duty, average = period_average(t, drive, current, *first)
+    other_duty, other_average = period_average(t, drive, current, *second)
+    if abs(other_duty - duty) < 0.01:
+        raise WaveError("the two windows do not differ in duty")
+    slope = (other_average - average) / (other_duty - duty)
+    if slope == 0:
+        raise WaveError("the integrator current does not follow the duty")
+    return float(np.clip(duty - average / slope, 0.0, 1.0)), duty
+
+
+def in_phase(t, first, second, first_level, second_level, start, stop):
+    """True when the two waveforms sit on the same side of their levels for most of [start, stop]."""
+    grid = uniform(t, start, stop)
+    agree = (np.interp(grid, t, first) > first_level) == (np.interp(grid, t, second) > second_level)
+    return bool(agree.mean() > 0.5)
 
 
 def worst(values, centre):

@@ -8,6 +8,11 @@ from . import fsk, measure, stimulus
 from .waves import WaveError, read_table, window_average
 
 
+# 80 kHz tone alone in the first window, with 0.3 mV of offset in the second (benches/duty.sp)
+DUTY_PERIOD = 1 / 80e3
+DUTY_WINDOWS = ((1.5, 5), (6.5, 10))
+
+
 def folder():
     path = os.environ.get("SIGNOFF_DIR")
     if not path:
@@ -45,16 +50,23 @@ def tone(frequencies):
     figure("freq_err_pct", measure.worst(errors, 0.0))
 
 
-def duty(frequency):
-    table = read_table(folder() / "duty.txt", ["out"])
-    t, out = table["scale"], table["out"]
-    start = t[0] + 0.25 * (t[-1] - t[0])
-    level = 0.5 * (out.max() + out.min())
+def duty():
+    table = read_table(folder() / "duty.txt", ["out", "c7", "charge"])
+    t, out, c7 = table["scale"], table["out"], table["c7"]
     if out.max() - out.min() < 0.5:
         raise WaveError("OUT does not toggle")
-    measured = 100 * measure.duty_cycle(t, out, level, start, t[-1])
-    charge = read_table(folder() / "duty_currents.txt", ["ihigh", "ilow"])
-    implied = 100 * measure.settled_duty(charge["ihigh"][-1], charge["ilow"][-1])
+    level = 0.5 * (out.max() + out.min())
+    first = [DUTY_PERIOD * number for number in DUTY_WINDOWS[0]]
+    second = [DUTY_PERIOD * number for number in DUTY_WINDOWS[1]]
+    if t[-1] < second[1]:
+        raise WaveError(f"record ends at {t[-1]:.4g} s, before {second[1]:.4g} s")
+    measured = 100 * measure.duty_cycle(t, out, level, *first)
+
+    # the loop settles where the integrator current averages to zero over a period
+    settled, drive = measure.implied_duty(t, c7, table["charge"], first, second)
+    sign = 1 if measure.in_phase(t, out, c7, level, 0.0, *first) else -1
+    implied = measured + sign * 100 * (settled - drive)
+
     figure("duty_measured_pct", measured)
     figure("duty_implied_pct", implied)
     figure("duty_pct", measure.worst([measured, implied], 50.0))
@@ -84,7 +96,7 @@ def main(argv=None):
         elif bench == "tone":
             tone({"m0": 100e3, "m1": 5e6})
         elif bench == "duty":
-            duty(80e3)
+            duty()
         else:
             fsk_burst()
     except (WaveError, OSError) as error:

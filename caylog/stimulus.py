@@ -6,9 +6,10 @@ from pathlib import Path
 RSSI_LEVELS_MV = [0.3 * 10 ** (step * 5 / 20) for step in range(13)]
 
 # staircase timing per mode: tone, settling time and averaging periods of each level
+# the first level rises from the no-signal floor by several taps, so it settles longer
 RSSI_PLAN = {
-    "m1": {"frequency": 5e6, "settle": 4e-6, "periods": 10, "lead": 2e-6},
-    "m0": {"frequency": 160e3, "settle": 20e-6, "periods": 4, "lead": 5e-6},
+    "m1": {"frequency": 5e6, "settle": 2e-6, "first": 4e-6, "periods": 3, "lead": 2e-6},
+    "m0": {"frequency": 160e3, "settle": 12.5e-6, "first": 25e-6, "periods": 2, "lead": 5e-6},
 }
 
 FSK_TONES = [-160e3, -80e3, 80e3, 160e3]
@@ -23,12 +24,14 @@ def rssi_schedule(mode):
     """Level, step start and averaging window of every step of the RSSI staircase."""
     plan = RSSI_PLAN[mode]
     period = 1 / plan["frequency"]
-    settle = math.ceil(plan["settle"] / period) * period
-    length = settle + plan["periods"] * period
+    whole = lambda time: math.ceil(time / period - 1e-9) * period
+    average = plan["periods"] * period
     steps = []
+    start = plan["lead"]
     for index, level in enumerate(RSSI_LEVELS_MV):
-        start = plan["lead"] + index * length
-        steps.append({"level_mv": level, "start": start, "window": (start + settle, start + length)})
+        settle = whole(plan["first"] if index == 0 else plan["settle"])
+        steps.append({"level_mv": level, "start": start, "window": (start + settle, start + settle + average)})
+        start += settle + average
     return steps
 
 

@@ -14,10 +14,10 @@ xm1 OUTN INP STAIL VSS sg13_lv_nmos w=200u l=0.5u ng=20 as=42p ad=38p ps=244.4u 
 xm2 OUTP INN STAIL VSS sg13_lv_nmos w=200u l=0.5u ng=20 as=42p ad=38p ps=244.4u pd=207.6u
 
 * signal tail, 16 units in mode 1 and 4 in mode 0
-xts0 STAIL VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xts1 STAIL VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xts2 STAIL VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xts3 STAIL VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xts0 STAIL VBND VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xts1 STAIL VBND VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xts2 STAIL VBND VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xts3 STAIL VBND VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xts4 STAIL VBNSW VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xts5 STAIL VBNSW VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xts6 STAIL VBNSW VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -42,17 +42,24 @@ xrdn CDEGB CSN VSS rppd w=1u l=20u b=0
 xswd CDEG MODE CDEGB VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * correction tails, 4 x 10 ua a side in mode 1 and 1 in mode 0
-xtcp0 CSP VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=18.72u pd=8.76u
+xtcp0 CSP VBND VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=18.72u pd=8.76u
 xtcp1 CSP VBNSW VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=18.72u pd=8.76u
 xtcp2 CSP VBNSW VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=18.72u pd=8.76u
 xtcp3 CSP VBNSW VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=18.72u pd=8.76u
-xtcn0 CSN VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=18.72u pd=8.76u
+xtcn0 CSN VBND VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=18.72u pd=8.76u
 xtcn1 CSN VBNSW VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=18.72u pd=8.76u
 xtcn2 CSN VBNSW VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=18.72u pd=8.76u
 xtcn3 CSN VBNSW VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=18.72u pd=8.76u
 
+* tails on a filtered copy of vbn
+* the cells' tails kick vbn when they limit, and with an offset cancelled the signal and
+* correction pairs each steer a large differential current, so a kick on their tails made
+* cell 7 cross twice (out glitch at fast)
+xrfd VBN VBND VSS rppd w=0.5u l=192u b=0
+xcfd VBND VSS cap_cmim w=58u l=58u
+
 * mode switch of the bias line
-xsb VBN MODE VBNSW VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb VBND MODE VBNSW VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsg VBNSW MODEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire

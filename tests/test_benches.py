@@ -27,3 +27,16 @@ def test_every_bench_is_configured():
     config = (ROOT / "signoff/caylog.toml").read_text()
     decks = set(re.findall(r'deck = "(benches/[^"]+)"', config))
     assert decks == {f"benches/{path.name}" for path in (ROOT / "benches").glob("*.sp")}
+
+
+def seconds(text):
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_rssi_transients_cover_the_staircase():
+    from caylog import stimulus
+    for mode in stimulus.RSSI_PLAN:
+        deck = (ROOT / f"benches/rssi_{mode}.sp").read_text()
+        stop = seconds(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+        assert stimulus.rssi_stop(mode) <= stop < stimulus.rssi_stop(mode) + 2e-6

@@ -69,12 +69,52 @@ def test_duty_cycle_and_frequency():
         measure.duty_cycle(t, np.zeros_like(t), 0.6, 0, 200e-6)
 
 
-def test_settled_duty_sign():
-    # more current while high means the loop settles with a shorter high phase
-    assert measure.settled_duty(120e-12, -80e-12) == pytest.approx(0.4)
-    assert measure.settled_duty(80e-12, -120e-12) == pytest.approx(0.6)
+def stepped_tone(high, low, lag=0.0):
+    """Square drive at 80 kHz, 50 % until 62.5 us and 40 % after, with the integrator current it makes."""
+    t = np.linspace(0, 125e-6, 100001)
+    phase = (t * 80e3) % 1.0
+    drive = np.where(phase < np.where(t < 62.5e-6, 0.5, 0.4), 0.4, -0.4)
+    current = np.where(np.roll(drive, int(lag * 800)) > 0, high, low)
+    return t, drive, current
+
+
+FIRST = (18.75e-6, 62.5e-6)
+SECOND = (81.25e-6, 125e-6)
+
+
+def test_implied_duty_known_answer():
+    # 100 pA while high against 80 pA while low holds still at 80/180
+    t, drive, current = stepped_tone(100e-12, -80e-12)
+    settled, duty = measure.implied_duty(t, drive, current, FIRST, SECOND)
+    assert duty == pytest.approx(0.5, abs=0.003)
+    assert settled == pytest.approx(0.4444, abs=0.003)
+    # twice the high current settles at 80/280
+    t, drive, current = stepped_tone(200e-12, -80e-12)
+    assert measure.implied_duty(t, drive, current, FIRST, SECOND)[0] == pytest.approx(0.2857, abs=0.003)
+
+
+def test_implied_duty_ignores_lag_and_sign():
+    t, drive, current = stepped_tone(100e-12, -80e-12, lag=0.3)
+    assert measure.implied_duty(t, drive, current, FIRST, SECOND)[0] == pytest.approx(0.4444, abs=0.005)
+    assert measure.implied_duty(t, drive, -current, FIRST, SECOND)[0] == pytest.approx(0.4444, abs=0.005)
+    # an inverted drive gives the complement
+    assert measure.implied_duty(t, -drive, current, FIRST, SECOND)[0] == pytest.approx(0.5556, abs=0.005)
+
+
+def test_implied_duty_rejects_flat_inputs():
+    t, drive, current = stepped_tone(100e-12, -80e-12)
     with pytest.raises(WaveError):
-        measure.settled_duty(80e-12, 20e-12)
+        measure.implied_duty(t, drive, np.full_like(t, 1e-12), FIRST, SECOND)
+    with pytest.raises(WaveError):
+        measure.implied_duty(t, np.full_like(t, 0.3), current, FIRST, SECOND)
+    with pytest.raises(WaveError):
+        measure.implied_duty(t, drive, current, FIRST, FIRST)
+
+
+def test_in_phase():
+    t, v = square(80e3, 0.5, 100e-6)
+    assert measure.in_phase(t, v, v - 0.6, 0.6, 0.0, 10e-6, 100e-6)
+    assert not measure.in_phase(t, v, 0.6 - v, 0.6, 0.0, 10e-6, 100e-6)
 
 
 def test_worst_in_both_orders():

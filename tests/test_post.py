@@ -32,3 +32,36 @@ def test_post_rssi_garbled(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "rssi_m1.txt").write_text("time rssi\n0 x\n")
     assert post.main(["rssi_m1"]) == 1
+
+
+def duty_record(path, out_duty, high, low, inverted):
+    t = np.linspace(0, 125e-6, 100001)
+    phase = (t * 80e3) % 1.0
+    duty = np.where(t < 62.5e-6, out_duty, out_duty - 0.1)
+    out = np.where(phase < duty, 1.2, 0.0)
+    c7 = np.where(phase < duty, 0.3, -0.3) * (-1 if inverted else 1)
+    charge = np.where(c7 > 0, high, low)
+    write(path, "time out c7 charge", zip(t, out, c7, charge))
+
+
+def figures_of(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_post_duty_takes_the_worse(monkeypatch, tmp_path, capsys, inverted):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # measured 48 %, the cell 7 currents balance at 60 % of its own high phase
+    duty_record(tmp_path / "duty.txt", 0.48, 60e-12, -90e-12, inverted)
+    assert post.main(["duty"]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["duty_measured_pct"] == pytest.approx(48, abs=0.2)
+    expected = 40 if inverted else 60
+    assert figures["duty_implied_pct"] == pytest.approx(expected, abs=0.3)
+    assert figures["duty_pct"] == pytest.approx(expected, abs=0.3)
+
+
+def test_post_duty_missing_column(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path / "duty.txt", "time out c7", [(0, 0, 0), (1e-6, 1.2, 0.3), (2e-6, 0, -0.3)])
+    assert post.main(["duty"]) == 1

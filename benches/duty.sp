@@ -1,0 +1,50 @@
+caylog duty cycle, 1 mV tone at 80 kHz, mode 0
+.include spice/caylog.spice
+
+vdd vdd 0 {vdd}
+vmode mode 0 0
+
+* 0.3 mV of offset from 62.5 us moves the duty, so the post script sees the integrator current's slope
+vcm cm 0 0.75
+voffp cmp cm pwl(0 0 62.5u 0 63.5u 0.15m)
+voffn cmn cm pwl(0 0 62.5u 0 63.5u -0.15m)
+vsp sp cmp sin(0 0.5m 80k)
+vsn sn cmn sin(0 -0.5m 80k)
+rsp sp inp 500
+rsn sn inn 500
+
+xdut vdd 0 inp inn mode out rssi caylog
+xload outb out vdd 0 sg13g2_inv_1
+cout out 0 10f
+crssi rssi 0 2p
+
+* first-order gear, because second order stalled with "timestep too small" at inp near
+* random zero crossings of the input
+.options method=gear maxord=1 reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
+* integrator output devices and follower gates on the cap nodes; psp reports pmos currents with nmos signs
+save @n.xdut.xint.xop16.nsg13_lv_pmos[ide] @n.xdut.xint.xkp1.nsg13_lv_nmos[ide] @n.xdut.xint.xfp.nsg13_lv_pmos[ige]
+save @n.xdut.xint.xon16.nsg13_lv_pmos[ide] @n.xdut.xint.xkn1.nsg13_lv_nmos[ide] @n.xdut.xint.xfn.nsg13_lv_pmos[ige]
+
+op
+* ngspice may reach the first op only by its transient fallback, and a second op started
+* from there converges by newton or gmin stepping
+op
+* a transient fallback leaves the loop or the bias unsettled
+if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
+  echo "error: operating point not settled"
+  echo "duty_pct = 0"
+end
+
+tran 50n 125u 0 100n
+let out = v(out)
+let c7 = v(xdut.c7p) - v(xdut.c7n)
+let capp = @n.xdut.xint.xop16.nsg13_lv_pmos[ide] - @n.xdut.xint.xkp1.nsg13_lv_nmos[ide] + @n.xdut.xint.xfp.nsg13_lv_pmos[ige]
+let capn = @n.xdut.xint.xon16.nsg13_lv_pmos[ide] - @n.xdut.xint.xkn1.nsg13_lv_nmos[ide] + @n.xdut.xint.xfn.nsg13_lv_pmos[ige]
+let charge = (capp - capn) / 2
+wrdata duty.txt out c7 charge
+.endc
+.end
