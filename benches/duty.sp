@@ -40,6 +40,11 @@ if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0
 end
 
 tran 50n 125u 0 100n
+* the transient starts from an operating point of its own, so that point is checked too
+if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
+  echo "error: transient starts from an unsettled operating point"
+  echo "duty_pct = 0"
+end
 let out = v(out)
 let c7 = v(xdut.c7p) - v(xdut.c7n)
 let capp = @n.xdut.xint.xop16.nsg13_lv_pmos[ide] - @n.xdut.xint.xkp1.nsg13_lv_nmos[ide] + @n.xdut.xint.xfp.nsg13_lv_pmos[ige]

@@ -43,6 +43,15 @@ if abs(v(xstripq.c7p) - v(xstripq.c7n)) > 0.05 | v(xstripq.vref) < 0.6 | v(xstri
   echo "symbol_errors = 24"
 end
 tran 50n 330u 0 100n
+* the transient starts from an operating point of its own, so that point is checked too
+if abs(v(xstripi.c7p)[0] - v(xstripi.c7n)[0]) > 0.05 | v(xstripi.vref)[0] < 0.6 | v(xstripi.vref)[0] > 0.9 | v(xstripi.corp)[0] + v(xstripi.corn)[0] < 1.1
+  echo "error: transient starts from an unsettled operating point"
+  echo "symbol_errors = 24"
+end
+if abs(v(xstripq.c7p)[0] - v(xstripq.c7n)[0]) > 0.05 | v(xstripq.vref)[0] < 0.6 | v(xstripq.vref)[0] > 0.9 | v(xstripq.corp)[0] + v(xstripq.corn)[0] < 1.1
+  echo "error: transient starts from an unsettled operating point"
+  echo "symbol_errors = 24"
+end
 let outi = v(outi)
 let outq = v(outq)
 set wr_singlescale

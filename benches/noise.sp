@@ -27,7 +27,8 @@ if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0
   echo "error: operating point not settled"
 end
 noise v(xdut.c7p, xdut.c7n) vsig lin 2 1meg 1.01meg
-setplot noise1
+* the spectrum plot is the one before the integrated-noise plot
+setplot previous
 let vn_m1_nv = inoise_spectrum[0] * 1e9
 if $opbad > 0
   echo "vn_m1_nv = 1000"

@@ -35,6 +35,11 @@ if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0
 end
 
 tran 20n 343u 0 200n
+* the transient starts from an operating point of its own, so that point is checked too
+if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
+  echo "error: transient starts from an unsettled operating point"
+  echo "err_db = 99"
+end
 let rssi = v(rssi)
 set wr_singlescale
 set wr_vecnames

@@ -27,6 +27,11 @@ if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0
   echo "idd_m1_ma = 99"
 end
 tran 10n 5u
+* the transient starts from an operating point of its own, so that point is checked too
+if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
+  echo "error: transient starts from an unsettled operating point"
+  echo "idd_m1_ma = 99"
+end
 meas tran idd1 avg i(vdd) from=1u to=5u
 let idd_m1_ma = -idd1 * 1e3
 print idd_m1_ma
@@ -40,6 +45,10 @@ if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0
   echo "idd_m0_ma = 99"
 end
 tran 10n 5u
+if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
+  echo "error: transient starts from an unsettled operating point"
+  echo "idd_m0_ma = 99"
+end
 meas tran idd0 avg i(vdd) from=1u to=5u
 let idd_m0_ma = -idd0 * 1e3
 print idd_m0_ma

@@ -37,6 +37,11 @@ if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0
   echo "freq_err_pct = 100"
 end
 tran 20n 200u 0 100n
+* the transient starts from an operating point of its own, so that point is checked too
+if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
+  echo "error: transient starts from an unsettled operating point"
+  echo "freq_err_pct = 100"
+end
 meas tran cout_low_m0_v min v(xdut.cout) from=50u
 meas tran cout_high_m0_v max v(xdut.cout) from=50u
 meas tran out_low_m0_v min v(out) from=50u
@@ -57,6 +62,10 @@ if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0
   echo "freq_err_pct = 100"
 end
 tran 0.5n 4u 0 2n
+if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
+  echo "error: transient starts from an unsettled operating point"
+  echo "freq_err_pct = 100"
+end
 meas tran cout_low_m1_v min v(xdut.cout) from=1u
 meas tran cout_high_m1_v max v(xdut.cout) from=1u
 meas tran out_low_m1_v min v(out) from=1u
