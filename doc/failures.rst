@@ -43,9 +43,9 @@ Operating point lost at ss and in the loop bench
 
 At slow_cold the loop bench printed no phase margin. ngspice's gmin and source stepping failed in mode 0, and its transient fallback stopped with the integrator cap nodes near 0 V and VREF at 0.29 V, so the loop gain never crossed 0 dB. Two causes were found.
 
-The integrator alone fails at slow_cold in mode 0 because the differential mode of CAPP and CAPN is set only by the output conductance of the divider stacks, 0.18 pS there (1.2 pS at typ in mode 1). That is close to ngspice's pivot tolerance of 1e-13, so the matrix is treated as singular, and Newton fails even from the exact solution. Holding the differential mode at zero, a 1 TΩ resistor across the caps or pivtol=1e-15 each let it converge, and they were used only to diagnose it. The common mode of the cap nodes is well defined, with about ±40 pA of trim authority.
+The integrator alone fails at slow_cold in mode 0 because the differential mode of CAPP and CAPN is set only by the output conductance of the divider stacks, 0.18 pS there (1.2 pS at typ in mode 1). That is close to ngspice's pivot tolerance of 1e-13, so the matrix is treated as singular, and Newton fails even from the exact solution. Holding the differential mode at zero, a 1 TΩ resistor across the caps or pivtol=1e-15 each let it converge. The first two were diagnostics only. pivtol=1e-15 is now set for every simulation in ``signoff/caylog.toml``, because the node is real and the default tolerance treats it as missing. The common mode of the cap nodes is well defined, with about ±40 pA of trim authority.
 
-In the whole strip, every gmin or source-stepping path holds the pA-level cap nodes at 0 V until the shunt falls below about 1e-11 S. Their late rise moves the correction gates from 0.36 V to 0.78 V and turns both correction pairs on at once, and Newton does not follow that jump. Nodesets at the settled state converge by plain Newton, so the solution exists, but nodesets taken at one corner and mode do not carry to the others. A long transient fallback (1 ms steps for 3 s) did not settle it at slow_cold either. Whether a given bench and corner converges changes with unrelated edits. Every bench now runs op twice (the second starts from the first one's result) and then checks that cell 7 is balanced, that VREF lies between 0.6 V and 0.9 V and that the correction gates sit above 0.55 V, and prints a failing figure when they do not. The lasting fix is an integrator output stage whose correction-gate common mode does not hang on the cap common mode, and it is not built yet.
+In the whole strip, every gmin or source-stepping path holds the pA-level cap nodes at 0 V until the shunt falls below about 1e-11 S. Their late rise moves the correction gates from 0.36 V to 0.78 V and turns both correction pairs on at once, and Newton does not follow that jump. Nodesets at the settled state converge by plain Newton, so the solution exists, but nodesets taken at one corner and mode do not carry to the others. A long transient fallback (1 ms steps for 3 s) did not settle it at slow_cold either. Whether a given bench and corner converges changes with unrelated edits. In the last whole run the operating point was lost at slow_cold in the ac, cascade, noise, rssi_m0 and loop benches, in mode 1 at typ in the loop and supply benches, and for 2 of the 20 duty seeds at typ. Every bench now runs op twice (the second starts from the first one's result) and then checks that cell 7 is balanced, that VREF lies between 0.6 V and 0.9 V and that the correction gates sit above 0.55 V, and prints a failing figure when they do not. A transient computes an operating point of its own, so each transient bench checks its first time point in the same way. The lasting fix is an integrator output stage whose correction-gate common mode does not hang on the cap common mode, and it is not built yet.
 
 Loop phase margin in mode 1
 ---------------------------

@@ -29,7 +29,28 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/caylog.s
 
 ## Results
 
-RESULTS
+All figures come from `signoff run signoff/caylog.toml` on the schematic netlist (no block is drawn yet), one run of each bench at each corner (typ: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 105 °C; fast: ff, 1.32 V, −40 °C; slow_cold: ss, 1.08 V, −40 °C). A dash means that the bench ran but its operating point did not converge, so the row is not judged there (see `doc/failures.rst`). Every row that is not met at each corner stands in `signoff/pending`.
+
+| row | bench | limit | typ | slow | fast | slow_cold | status |
+|---|---|---|---|---|---|---|---|
+| gain_m0 (dB, 200 kHz) | ac | ≥ 70 | 98.7 | 91.8 | 106.5 | – | pending |
+| gain_m1 (dB, 2 MHz) | ac | ≥ 70 | 95.2 | 89.1 | 101.4 | – | pending |
+| hp_corner_m0 (kHz) | ac | ≤ 20 | 5.1 | 1.9 | 15.6 | – | pending |
+| cascade_bw_m1 (MHz) | cascade | ≥ 15, extracted | 48.5 | 47.6 | 48.7 | – | pending (schematic only) |
+| noise_m1 (nV/√Hz, 1 MHz) | noise | ≤ 8 | 6.76 | 7.66 | 5.91 | – | pending |
+| rssi_m0 (dB) | rssi_m0 | ≤ 1.5 | 0.46 | 0.42 | 0.31 | – | pending |
+| rssi_m1 (dB) | rssi_m1 | ≤ 1.5 | 0.44 | 0.38 | 0.48 | 0.47 | met |
+| RSSI slope, mode 0 (mV/dB) | rssi_m0 | | 3.74 | 4.07 | 3.46 | – | |
+| RSSI slope, mode 1 (mV/dB) | rssi_m1 | | 3.80 | 4.07 | 3.56 | 3.37 | |
+| duty (%, 20 seeds) | duty | 45 to 55 | 48.2 to 51.9 (18 seeds) | | | | pending |
+| supply_m1 (mA) | supply | ≤ 5 | – | | | | pending |
+| function_typ (symbol errors) | fsk | 0 | 0 | | | | met |
+| function_corners (% frequency error) | tone | ≤ 1 | 0.0013 | 0.0010 | 0.0019 | 0.0023 | met |
+| loop_stability (deg) | loop | ≥ 60 | – | 81.5 | 49.4 | – | pending |
+| bias_startup (µs) | startup | ≤ 50 | 1.04 | 2.02 | 0.52 | 4.21 | met |
+| model_slope, group_delay | model | | | | | | not built |
+
+Two of the 20 duty seeds and the mode 1 operating point of the supply bench at typ did not converge. The idle supply current read from that unsettled state is 0.95 mA in mode 1 and 0.28 mA in mode 0 (supply bench, typ, schematic).
 
 ## Set-up and test
 
