@@ -49,7 +49,7 @@ let out = v(out)
 let c7 = v(xdut.c7p) - v(xdut.c7n)
 let capp = @n.xdut.xint.xop16.nsg13_lv_pmos[ide] - @n.xdut.xint.xkp1.nsg13_lv_nmos[ide] + @n.xdut.xint.xfp.nsg13_lv_pmos[ige]
 let capn = @n.xdut.xint.xon16.nsg13_lv_pmos[ide] - @n.xdut.xint.xkn1.nsg13_lv_nmos[ide] + @n.xdut.xint.xfn.nsg13_lv_pmos[ige]
-let charge = (capp - capn) / 2
-wrdata duty.txt out c7 charge
+let icap = (capp - capn) / 2
+wrdata duty.txt out c7 icap
 .endc
 .end

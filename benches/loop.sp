@@ -90,7 +90,7 @@ foreach mode 0 1
   echo "mode $mode crossing $&fcross Hz margin $&margin deg"
   set margin_$mode = "$&margin"
 end
-* the worse mode, kept in variables because each reset starts new plots
+* the worse mode, kept in variables so that it does not rest on plot names
 let pm_deg = $margin_0
 if $margin_1 < $margin_0
   let pm_deg = $margin_1

@@ -51,7 +51,7 @@ def tone(frequencies):
 
 
 def duty():
-    table = read_table(folder() / "duty.txt", ["out", "c7", "charge"])
+    table = read_table(folder() / "duty.txt", ["out", "c7", "icap"])
     t, out, c7 = table["scale"], table["out"], table["c7"]
     if out.max() - out.min() < 0.5:
         raise WaveError("OUT does not toggle")
@@ -63,7 +63,7 @@ def duty():
     measured = 100 * measure.duty_cycle(t, out, level, *first)
 
     # the loop settles where the integrator current averages to zero over a period
-    settled, drive = measure.implied_duty(t, c7, table["charge"], first, second)
+    settled, drive = measure.implied_duty(t, c7, table["icap"], first, second)
     sign = 1 if measure.in_phase(t, out, c7, level, 0.0, *first) else -1
     implied = measured + sign * 100 * (settled - drive)
 

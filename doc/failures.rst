@@ -1,17 +1,17 @@
 Design failures
 ===============
 
-Each entry names a failure met while the strip was built, its cause and the fix. Figures come from the schematic netlist at typ unless a corner is named.
+Each entry names a failure met while the strip was built, its cause and the fix. Figures come from the schematic netlist at typ unless a corner is named. Each note names the bench that gave them. Figures marked as scratch runs come from decks written to diagnose the failure, which are not committed.
 
 Gain cell below 12 dB
 ---------------------
 
-The first cell gave 10.8 dB instead of 12 dB. Tail units at the cell's higher drain voltage carried about 28 % more than the reference diode (DIBL in the short tail devices), so the pair left weak inversion, and the pair's own output resistance loaded the rppd load. The load was raised to 7 kΩ, the mode 0 part was trimmed to 2.67 R, and the tail units were lengthened to 1 µm.
+The first cell gave 10.8 dB instead of 12 dB (scratch run of the cell at typ). Tail units at the cell's higher drain voltage carried about 28 % more than the reference diode (DIBL in the short tail devices), so the pair left weak inversion, and the pair's own output resistance loaded the rppd load. The load was raised to 7 kΩ, the mode 0 part was trimmed to 2.67 R, and the tail units were lengthened to 1 µm.
 
 Differencing-stage output common mode
 -------------------------------------
 
-The first differencing stage put its output common mode at 0.80 V, a 0.4 V drop that starved cell 1's tail. The signal pair was moved into weak inversion (200 µm / 0.5 µm), the stage was given 16 tail units, and the correction units were set to 10 µA each.
+The first differencing stage put its output common mode at 0.80 V (scratch run at typ), a 0.4 V drop that starved cell 1's tail. The signal pair was moved into weak inversion (200 µm / 0.5 µm), the stage was given 16 tail units, and the correction units were set to 10 µA each.
 
 OUT chatter on slow input edges
 -------------------------------
@@ -26,33 +26,33 @@ The bias block failed in four ways on its way to the first cut. DIBL in the L = 
 RSSI staircase too slow for CI
 ------------------------------
 
-The first RSSI staircases (81 µs at 5 MHz, 660 µs at 160 kHz) did not finish within 6 minutes at typ, so both rows gave no value in CI. The simulator took about 20 ms for each time point at reltol 1e-4. The staircase now settles 3 µs and averages 5 periods a level at 5 MHz (12.5 µs and 2 periods at 160 kHz), and the RSSI decks run at reltol 1e-3, which is 0.5 mV against a 20 mV step.
+The first RSSI staircases (81 µs at 5 MHz, 660 µs at 160 kHz) did not finish within 6 minutes at typ, so both rows gave no value in CI. A scratch run of the 5 MHz deck took about 20 ms for each time point at reltol 1e-4. The staircase now settles 3 µs and averages 5 periods a level at 5 MHz (12.5 µs and 2 periods at 160 kHz), and the RSSI decks run at reltol 1e-3, which is 0.5 mV against a 20 mV step.
 
 OUT glitch at fast in mode 0
 ----------------------------
 
-The tone bench at fast gave 200 kHz at OUT for a 100 kHz tone in mode 0, because OUT toggled again 20 ns after each falling edge. With the 15 mV offset cancelled, the signal pair and the correction pair each steer a large differential current, and the cells' tails kick VBN when they limit. The kick moved both currents for a few nanoseconds and made cell 7 cross twice. A 100 pF capacitor on VBN removed the glitch in a trial run, and filtering the correction tails alone made it worse (303 kHz), because the two pairs then no longer moved together. The differencing stage now takes all of its tails from a local rppd and cap_cmim filter (about 100 kΩ and 5 pF).
+The tone bench (signoff sim, fast, schematic) gave 200 kHz at OUT for a 100 kHz tone in mode 0, because OUT toggled again 20 ns after each falling edge. With the 15 mV offset cancelled, the signal pair and the correction pair each steer a large differential current, and the cells' tails kick VBN when they limit. The kick moved both currents for a few nanoseconds and made cell 7 cross twice. A 100 pF capacitor on VBN removed the glitch in a scratch run of the tone deck at fast, and filtering the correction tails alone made it worse (303 kHz in the tone bench at fast), because the two pairs then no longer moved together. The differencing stage now takes all of its tails from a local rppd and cap_cmim filter (about 100 kΩ and 5 pF).
 
 Time step collapse at INP
 -------------------------
 
-The RSSI staircases and the tone bench at fast stopped with "timestep too small, trouble with node inp", each time close to a zero crossing of the input, and at a different crossing whenever the stop time or a tolerance changed. Trial runs of the 160 kHz staircase still stopped with a SIN source in place of the behavioural one, with ideal resistors in the 4:1 divider, without R0, with KLU, with a 50 Ω source and with a larger gmin, so no single device at INP was found to be the cause. The same run went through with first-order gear (maxord=1) at about 15 % more CPU time. The RSSI, tone and duty benches now run with maxord=1. The cause is not known, and a bench that still stalls fails its row.
+The RSSI staircases and the tone bench at fast stopped with "timestep too small, trouble with node inp", each time close to a zero crossing of the input, and at a different crossing whenever the stop time or a tolerance changed. Trial runs of the 160 kHz staircase still stopped with a SIN source in place of the behavioural one, with ideal resistors in the 4:1 divider, without R0, with KLU, with a 50 Ω source and with a larger gmin, so no single device at INP was found to be the cause. The same 160 kHz run went through with first-order gear (maxord=1) at about 15 % more CPU time for each microsecond. At 5 MHz first-order gear needs many more time points, so the first 5 MHz staircase took 16 to 18 minutes a corner with seven benches sharing the cores. It was shortened to 38 µs, and its time limit in signoff/caylog.toml was raised to 25 minutes (rssi_m0 10 minutes). The RSSI, tone and duty benches now run with maxord=1. The cause is not known, and a bench that still stalls fails its row.
 
 Operating point lost at ss and in the loop bench
 ------------------------------------------------
 
 At slow_cold the loop bench printed no phase margin. ngspice's gmin and source stepping failed in mode 0, and its transient fallback stopped with the integrator cap nodes near 0 V and VREF at 0.29 V, so the loop gain never crossed 0 dB. Two causes were found.
 
-The integrator alone fails at slow_cold in mode 0 because the differential mode of CAPP and CAPN is set only by the output conductance of the divider stacks, 0.18 pS there (1.2 pS at typ in mode 1). That is close to ngspice's pivot tolerance of 1e-13, so the matrix is treated as singular, and Newton fails even from the exact solution. Holding the differential mode at zero, a 1 TΩ resistor across the caps or pivtol=1e-15 each let it converge. The first two were diagnostics only. pivtol=1e-15 is now set for every simulation in ``signoff/caylog.toml``, because the node is real and the default tolerance treats it as missing. The common mode of the cap nodes is well defined, with about ±40 pA of trim authority.
+The figures in the next paragraph come from scratch decks of the integrator alone and of the loop bench. The integrator alone fails at slow_cold in mode 0 because the differential mode of CAPP and CAPN is set only by the output conductance of the divider stacks, 0.18 pS there (1.2 pS at typ in mode 1). That is close to ngspice's pivot tolerance of 1e-13, so the matrix is treated as singular, and Newton fails even from the exact solution. Holding the differential mode at zero, a 1 TΩ resistor across the caps or pivtol=1e-15 each let it converge. The first two were diagnostics only. pivtol=1e-15 is now set for every simulation in ``signoff/caylog.toml``, because the node is real and the default tolerance treats it as missing. The common mode of the cap nodes is well defined, with about ±40 pA of trim authority.
 
-In the whole strip, every gmin or source-stepping path holds the pA-level cap nodes at 0 V until the shunt falls below about 1e-11 S. Their late rise moves the correction gates from 0.36 V to 0.78 V and turns both correction pairs on at once, and Newton does not follow that jump. Nodesets at the settled state converge by plain Newton, so the solution exists, but nodesets taken at one corner and mode do not carry to the others. A long transient fallback (1 ms steps for 3 s) did not settle it at slow_cold either. Whether a given bench and corner converges changes with unrelated edits. In the last whole run the operating point was lost at slow_cold in the ac, cascade, noise, rssi_m0 and loop benches, in mode 1 at typ in the loop and supply benches, and for 2 of the 20 duty seeds at typ. Every bench now runs op twice (the second starts from the first one's result) and then checks that cell 7 is balanced, that VREF lies between 0.6 V and 0.9 V and that the correction gates sit above 0.55 V, and prints a failing figure when they do not. A transient computes an operating point of its own, so each transient bench checks its first time point in the same way. The lasting fix is an integrator output stage whose correction-gate common mode does not hang on the cap common mode, and it is not built yet.
+In the whole strip, every gmin or source-stepping path holds the pA-level cap nodes at 0 V until the shunt falls below about 1e-11 S. Their late rise moves the correction gates from 0.36 V to 0.78 V and turns both correction pairs on at once, and Newton does not follow that jump. Nodesets at the settled state converge by plain Newton, so the solution exists, but nodesets taken at one corner and mode do not carry to the others. A long transient fallback (1 ms steps for 3 s) did not settle it at slow_cold either. Whether a given bench and corner converges changes with unrelated edits. In the last whole run the operating point was lost at slow_cold in the ac, cascade, noise, rssi_m0 and loop benches, in mode 1 at typ in the loop and supply benches, and for 2 of the 20 duty seeds at typ. Every bench now runs op twice (the second starts from the first one's result) and then checks that cell 7 is balanced, that VREF lies between 0.6 V and 0.9 V and that the correction gates sit above 0.55 V, and prints a failing figure when they do not. A transient computes an operating point of its own, so each transient bench checks its first time point in the same way. The ac, noise and loop analyses also compute their own operating point, starting from the checked one. That point is not read back, and the signoff log notes any bench whose operating point needed ngspice's transient fallback. The lasting fix is an integrator output stage whose correction-gate common mode does not hang on the cap common mode, and it is not built yet.
 
 Loop phase margin in mode 1
 ---------------------------
 
-The loop bench gave 56.7° in mode 1 at typ (78° in mode 0) before the differencing-stage tails were filtered, against 60°, and 48° in mode 1 at fast, where the crossing is at 33 kHz. The integrator's transconductance lags by 17° at 11.6 kHz and 41° at 33 kHz at typ in mode 1. The mirror gate nodes add only about 1°. The rest is the transit delay of the long weak-inversion stacks of the current divider (27° from the 16 × 12 µm NMOS sink stack, 7° from the 16 × 3 µm PMOS source stack), which grows with the square of the stack length and does not depend on current. Sink units of 3 µm in both the diodes and the stacks keep the 256 ratio and cut the lag at 11.6 kHz to about 5°, but they lower the sink diode voltage to 0.085 V at fast and double the divider's mismatch, so the change waits for the mismatch closure.
+The loop bench (signoff sim, schematic) gave 56.7° in mode 1 at typ (78° in mode 0) before the differencing-stage tails were filtered, against 60°, and 48° in mode 1 at fast, where the crossing is at 33 kHz. In scratch AC runs of the integrator alone its transconductance lags by 17° at 11.6 kHz and 41° at 33 kHz at typ in mode 1. The mirror gate nodes add only about 1°. The rest is the transit delay of the long weak-inversion stacks of the current divider (27° from the 16 × 12 µm NMOS sink stack, 7° from the 16 × 3 µm PMOS source stack), which grows with the square of the stack length and does not depend on current. Sink units of 3 µm in both the diodes and the stacks keep the 256 ratio and cut the lag at 11.6 kHz to about 5°, but they lower the sink diode voltage to 0.085 V at fast and double the divider's mismatch, so the change waits for the mismatch closure.
 
 Integrator full-scale current in mode 0
 ---------------------------------------
 
-The integrator alone gives 64 pA a side at full input in mode 0 at typ, 54 pA at slow, 69 pA at fast and 35 pA at slow_cold (the positive swing 28 pA, the negative 41 pA), against the 100 pA that the error-current budget assumes. Mode 1 gives 131 to 313 pA. gm_I is 0.68 nS in mode 0 and 2.59 nS in mode 1 at typ. The duty row measures the effect, and the full-scale current is raised with the mismatch closure.
+Scratch operating points of the integrator alone, with the caps held at their settled common mode, give 64 pA a side at full input in mode 0 at typ, 54 pA at slow, 69 pA at fast and 35 pA at slow_cold (the positive swing 28 pA, the negative 41 pA), against the 100 pA that the error-current budget assumes. Mode 1 gives 131 to 313 pA. gm_I is 0.68 nS in mode 0 and 2.59 nS in mode 1 at typ. The duty row measures the effect, and the full-scale current is raised with the mismatch closure.

@@ -55,6 +55,8 @@ xtcn3 CSN VBNSW VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=18.72u 
 * the cells' tails kick vbn when they limit, and with an offset cancelled the signal and
 * correction pairs each steer a large differential current, so a kick on their tails made
 * cell 7 cross twice (out glitch at fast)
+* 100k and 5 pF, 0.5 us against a few ns of kick, and no dc drop since only gates hang on vbnd
+* the 5 pF dwarfs the gate and wire load of vbnd, so no separate wire cap
 xrfd VBN VBND VSS rppd w=0.5u l=192u b=0
 xcfd VBND VSS cap_cmim w=58u l=58u
 

@@ -29,7 +29,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/caylog.s
 
 ## Results
 
-All figures come from `signoff run signoff/caylog.toml` on the schematic netlist (no block is drawn yet), one run of each bench at each corner (typ: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 105 °C; fast: ff, 1.32 V, −40 °C; slow_cold: ss, 1.08 V, −40 °C). A dash means that the bench ran but its operating point did not converge, so the row is not judged there (see `doc/failures.rst`). Every row that is not met at each corner stands in `signoff/pending`.
+All figures come from one `signoff run signoff/caylog.toml`, made by `.ci/run` in a clean clone of commit 4a2995a, on the schematic netlist (no block is drawn yet), one run of each bench at each corner (typ: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 105 °C; fast: ff, 1.32 V, −40 °C; slow_cold: ss, 1.08 V, −40 °C). A dash means that the bench ran but its operating point did not converge, so the row is not judged there (see `doc/failures.rst`). Every row that is not met at each corner stands in `signoff/pending`.
 
 | row | bench | limit | typ | slow | fast | slow_cold | status |
 |---|---|---|---|---|---|---|---|
