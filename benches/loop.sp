@@ -27,7 +27,7 @@ xrecta VDD 0 TAPP TAPN RSUM VBF MODE MODEB rectifier
 xrect0 VDD 0 INP INN RSUM VBF MODE MODEB rectifier
 xrect1 VDD 0 D1P D1N RSUM VBF MODE MODEB rectifier
 * offset loop
-xint VDD 0 C7P C7N CORPI CORNI VREF VBN MODE MODEB integrator
+xint VDD 0 C7P C7N CORPI CORNI VREF VBN VBF MODE MODEB integrator
 * rssi
 xrssi VDD 0 RSUM RSSI VBN MODE MODEB rssibuf
 * output

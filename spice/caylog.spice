@@ -22,7 +22,7 @@ xrect0 VDD VSS INP INN RSUM VBF MODE MODEB rectifier
 xrect1 VDD VSS D1P D1N RSUM VBF MODE MODEB rectifier
 
 * offset loop
-xint VDD VSS C7P C7N CORP CORN VREF VBN MODE MODEB integrator
+xint VDD VSS C7P C7N CORP CORN VREF VBN VBF MODE MODEB integrator
 
 * rssi
 xrssi VDD VSS RSUM RSSI VBN MODE MODEB rssibuf

@@ -1,4 +1,4 @@
-.subckt integrator VDD VSS INP INN CORP CORN VREF VBN MODE MODEB
+.subckt integrator VDD VSS INP INN CORP CORN VREF VBN VBF MODE MODEB
 
 * reference, about 30 na from vbn
 * 1u x 3u units track the tail unit over corners, 1u long ones do not
