@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac cascade noise rssi_m0 rssi_m1 supply tone fsk duty loop startup
 MAIN := tone fsk rssi_m0 rssi_m1
 
-.PHONY: all sim test unit signoff pending stimulus lock $(BENCHES)
+.PHONY: all sim test unit signoff pending stimulus lock $(BENCHES) recorded crossings offset_range error_current forced_cm
 
 all: sim
 
@@ -38,6 +38,29 @@ signoff:
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# recorded runs outside CI, results in doc/recorded_runs.rst
+RECORDED := runs/recorded.toml
+CROSSINGS := ff_hot_low,ss_bcs,ff_wcs
+CROSSING_BENCHES := startup ac cascade loop tone rssi_m0
+
+recorded: forced_cm offset_range error_current crossings
+
+forced_cm:
+	@mkdir -p build/runs
+	$(SIGNOFF) sim $(RECORDED) forced_cm --corner typ,slow,fast,slow_cold --out build/runs/forced_cm | tee build/runs/forced_cm.log
+
+offset_range:
+	@mkdir -p build/runs
+	$(SIGNOFF) sim $(RECORDED) offset_range --corner slow_cold --out build/runs/offset_range | tee build/runs/offset_range.log
+
+error_current:
+	@mkdir -p build/runs
+	$(SIGNOFF) sim $(RECORDED) error_current --corner slow,ff_hot_low --out build/runs/error_current | tee build/runs/error_current.log
+
+crossings:
+	@mkdir -p build/runs
+	$(SIGNOFF) sim $(RECORDED) $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/runs/crossings | tee build/runs/crossings.log
 
 # everything that CI runs
 test: unit signoff pending

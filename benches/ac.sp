@@ -22,9 +22,6 @@ save v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn) v(inp) v(inn
 foreach mode 0 1
   alterparam md=$mode
   reset
-  * a second op starts from the first one's result, which ngspice may have
-  * reached only by its transient fallback, and converges by newton or gmin stepping
-  op
   op
   * a transient fallback leaves the loop or the bias unsettled
   set opbad = 0

@@ -17,9 +17,6 @@ crssi rssi 0 2p
 
 .control
 save v(xdut.d1p) v(xdut.d1n) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
-* a second op starts from the first one's result, which ngspice may have
-* reached only by its transient fallback, and converges by newton or gmin stepping
-op
 op
 set opbad = 0
 if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1

@@ -20,18 +20,12 @@ crssi rssi 0 2p
 
 * first-order gear, because second order stalled with "timestep too small" at inp near
 * random zero crossings of the input
-.options method=gear maxord=1 reltol=1e-4
+.options maxord=1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
-* integrator output devices and follower gates on the cap nodes; psp reports pmos currents with nmos signs
-save @n.xdut.xint.xop16.nsg13_lv_pmos[ide] @n.xdut.xint.xkp1.nsg13_lv_nmos[ide] @n.xdut.xint.xfp.nsg13_lv_pmos[ige]
-save @n.xdut.xint.xon16.nsg13_lv_pmos[ide] @n.xdut.xint.xkn1.nsg13_lv_nmos[ide] @n.xdut.xint.xfn.nsg13_lv_pmos[ige]
+save v(out) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn) v(xdut.xint.capp) v(xdut.xint.capn)
 
-op
-* ngspice may reach the first op only by its transient fallback, and a second op started
-* from there converges by newton or gmin stepping
 op
 * a transient fallback leaves the loop or the bias unsettled
 if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
@@ -47,9 +41,8 @@ if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.
 end
 let out = v(out)
 let c7 = v(xdut.c7p) - v(xdut.c7n)
-let capp = @n.xdut.xint.xop16.nsg13_lv_pmos[ide] - @n.xdut.xint.xkp1.nsg13_lv_nmos[ide] + @n.xdut.xint.xfp.nsg13_lv_pmos[ige]
-let capn = @n.xdut.xint.xon16.nsg13_lv_pmos[ide] - @n.xdut.xint.xkn1.nsg13_lv_nmos[ide] + @n.xdut.xint.xfn.nsg13_lv_pmos[ige]
-let icap = (capp - capn) / 2
-wrdata duty.txt out c7 icap
+* every current into the caps, the fast path's too, shows in their voltages
+let capdiff = v(xdut.xint.capp) - v(xdut.xint.capn)
+wrdata duty.txt out c7 capdiff
 .endc
 .end

@@ -25,12 +25,8 @@ coutq outq 0 10f
 crssii rssii 0 2p
 crssiq rssiq 0 2p
 
-.options method=gear reltol=1e-4
 .control
 save v(outi) v(outq) v(xstripi.c7p) v(xstripi.c7n) v(xstripi.vref) v(xstripi.corp) v(xstripi.corn) v(xstripq.c7p) v(xstripq.c7n) v(xstripq.vref) v(xstripq.corp) v(xstripq.corn)
-* a second op starts from the first one's result, which ngspice may have
-* reached only by its transient fallback, and converges by newton or gmin stepping
-op
 op
 * a transient fallback leaves the loop or the bias unsettled
 if abs(v(xstripi.c7p) - v(xstripi.c7n)) > 0.05 | v(xstripi.vref) < 0.6 | v(xstripi.vref) > 0.9 | v(xstripi.corp) + v(xstripi.corn) < 1.1

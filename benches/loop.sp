@@ -70,9 +70,6 @@ crssi RSSI 0 2p
 foreach mode 0 1
   alterparam md=$mode
   reset
-  * a second op starts from the first one's result, which ngspice may have
-  * reached only by its transient fallback, and converges by newton or gmin stepping
-  op
   op
   * a transient fallback leaves the loop or the bias unsettled
   if abs(v(c7p) - v(c7n)) > 0.05 | v(vref) < 0.6 | v(vref) > 0.9 | v(corp) + v(corn) < 1.1

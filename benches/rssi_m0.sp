@@ -18,15 +18,11 @@ xload outb out vdd 0 sg13g2_inv_1
 cout out 0 10f
 crssi rssi 0 2p
 
-* one 5 dB step is 20 mV of rssi, so reltol 1e-3 is fine and keeps the staircase short
 * first-order gear, because second order stalled with "timestep too small" at inp near
 * random zero crossings of the input
-.options method=gear maxord=1 reltol=1e-3
+.options maxord=1
 .control
 save v(rssi) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
-* a second op starts from the first one's result, which ngspice may have
-* reached only by its transient fallback, and converges by newton or gmin stepping
-op
 op
 * a transient fallback leaves the loop or the bias unsettled
 if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1

@@ -14,7 +14,6 @@ xload outb out vdd 0 sg13g2_inv_1
 cout out 0 10f
 crssi rssi 0 2p
 
-.options method=gear reltol=1e-4
 .control
 foreach ramp 1u 1m
   alterparam ramp=$ramp

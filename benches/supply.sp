@@ -14,12 +14,8 @@ xload outb out vdd 0 sg13g2_inv_1
 cout out 0 10f
 crssi rssi 0 2p
 
-.options method=gear reltol=1e-4
 .control
 save i(vdd) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
-* a second op starts from the first one's result, which ngspice may have
-* reached only by its transient fallback, and converges by newton or gmin stepping
-op
 op
 * a transient fallback leaves the loop or the bias unsettled
 if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
@@ -37,7 +33,6 @@ let idd_m1_ma = -idd1 * 1e3
 print idd_m1_ma
 alterparam md=0
 reset
-op
 op
 * a transient fallback leaves the loop or the bias unsettled
 if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1

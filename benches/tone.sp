@@ -19,15 +19,12 @@ crssi rssi 0 2p
 
 * first-order gear, because second order stalled with "timestep too small" at inp near
 * random zero crossings of the input
-.options method=gear maxord=1 reltol=1e-4
+.options maxord=1
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.cout) v(xdut.vref) v(xdut.corp) v(xdut.corn) v(xdut.c7p) v(xdut.c7n)
 
-* a second op starts from the first one's result, which ngspice may have
-* reached only by its transient fallback, and converges by newton or gmin stepping
-op
 op
 let balance = abs(v(xdut.c7p) - v(xdut.c7n))
 echo "mode 0 cell 7 balance $&balance V"
@@ -52,7 +49,6 @@ wrdata tone_m0.txt out
 alterparam md=1
 alterparam ftone=5e6
 reset
-op
 op
 let balance = abs(v(xdut.c7p) - v(xdut.c7n))
 echo "mode 1 cell 7 balance $&balance V"

@@ -60,27 +60,31 @@ def uniform(t, start, stop, points=20000):
     return np.linspace(start, stop, points)
 
 
-def period_average(t, drive, current, start, stop):
-    """Duty of drive and mean current over the whole periods of drive inside [start, stop]."""
+def period_slope(t, drive, charge, start, stop):
+    """Duty of drive and mean slope of charge over the whole periods of drive inside [start, stop].
+
+    Both ends of the span are rising edges of drive, so a ripple at the drive's frequency cancels."""
     rising, _ = edges(t, drive, 0.0, start, stop)
     duty = duty_cycle(t, drive, 0.0, start, stop)
-    return duty, window_average(t, current, rising[0], rising[-1])
+    first, last = rising[0], rising[-1]
+    return duty, float((np.interp(last, t, charge) - np.interp(first, t, charge)) / (last - first))
 
 
-def implied_duty(t, drive, current, first, second):
-    """Duty of drive at which the integrator current averages to zero.
+def implied_duty(t, drive, charge, first, second):
+    """Duty of drive at which the integrator's charge stands still.
 
-    The two windows hold the same tone with different input offsets, so their
-    duties and mean currents give the current's slope against duty, whatever
-    the integrator's own lag. Returns the settled duty and the first window's duty."""
-    duty, average = period_average(t, drive, current, *first)
-    other_duty, other_average = period_average(t, drive, current, *second)
+    charge is the integrator's state (the differential cap voltage, or its charge), so its mean slope over
+    whole periods is the mean integrator current. The two windows hold the same tone with different input
+    offsets, so their duties and slopes give the current's slope against duty, whatever the integrator's
+    own lag. Returns the settled duty and the first window's duty."""
+    duty, slope = period_slope(t, drive, charge, *first)
+    other_duty, other_slope = period_slope(t, drive, charge, *second)
     if abs(other_duty - duty) < 0.01:
         raise WaveError("the two windows do not differ in duty")
-    slope = (other_average - average) / (other_duty - duty)
-    if slope == 0:
+    gain = (other_slope - slope) / (other_duty - duty)
+    if gain == 0:
         raise WaveError("the integrator current does not follow the duty")
-    return float(np.clip(duty - average / slope, 0.0, 1.0)), duty
+    return float(np.clip(duty - slope / gain, 0.0, 1.0)), duty
 
 
 def in_phase(t, first, second, first_level, second_level, start, stop):

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import fsk, measure, stimulus
+from . import acquire, fsk, measure, stimulus
 from .waves import WaveError, read_table, window_average
 
 
@@ -51,7 +51,7 @@ def tone(frequencies):
 
 
 def duty():
-    table = read_table(folder() / "duty.txt", ["out", "c7", "icap"])
+    table = read_table(folder() / "duty.txt", ["out", "c7", "capdiff"])
     t, out, c7 = table["scale"], table["out"], table["c7"]
     if out.max() - out.min() < 0.5:
         raise WaveError("OUT does not toggle")
@@ -62,8 +62,8 @@ def duty():
         raise WaveError(f"record ends at {t[-1]:.4g} s, before {second[1]:.4g} s")
     measured = 100 * measure.duty_cycle(t, out, level, *first)
 
-    # the loop settles where the integrator current averages to zero over a period
-    settled, drive = measure.implied_duty(t, c7, table["icap"], first, second)
+    # the loop settles where the cap voltages stand still over a period
+    settled, drive = measure.implied_duty(t, c7, table["capdiff"], first, second)
     sign = 1 if measure.in_phase(t, out, c7, level, 0.0, *first) else -1
     implied = measured + sign * 100 * (settled - drive)
 
@@ -86,9 +86,26 @@ def fsk_burst():
     figure("symbol_errors", fsk.errors(decided, sent))
 
 
+def acquisition(bench):
+    """Time from the disturbance until OUT's duty over every later tone period lies in the duty row's window."""
+    name = f"{bench}.txt"
+    table = read_table(folder() / name, ["out", "supply", "mode"])
+    t, out, vdd = table["scale"], table["out"], table["supply"]
+    if bench == "acquire_power":
+        start = acquire.supply_settled(t, vdd)
+    elif bench == "acquire_mode":
+        start = acquire.edge_time(t, table["mode"], 0.5 * vdd)
+    else:
+        start = t[0]
+    settled, duties = acquire.settling_time(t, out, 0.5 * vdd, start)
+    print(f"{name}: from {start * 1e6:.2f} us, {len(duties)} periods, last duty {100 * duties[-1]:.2f} %")
+    figure(f"{bench}_ms", settled * 1e3)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from a bench's saved waveforms")
-    parser.add_argument("bench", choices=["rssi_m0", "rssi_m1", "tone", "duty", "fsk"])
+    parser.add_argument("bench", choices=["rssi_m0", "rssi_m1", "tone", "duty", "fsk",
+                                          "acquire_power", "acquire_mode", "acquire_walk"])
     bench = parser.parse_args(argv).bench
     try:
         if bench.startswith("rssi_"):
@@ -97,6 +114,8 @@ def main(argv=None):
             tone({"m0": 100e3, "m1": 5e6})
         elif bench == "duty":
             duty()
+        elif bench.startswith("acquire_"):
+            acquisition(bench)
         else:
             fsk_burst()
     except (WaveError, OSError) as error:

@@ -45,14 +45,14 @@ At slow_cold the loop bench printed no phase margin. ngspice's gmin and source s
 
 The figures in the next paragraph come from scratch decks of the integrator alone and of the loop bench. The integrator alone fails at slow_cold in mode 0 because the differential mode of CAPP and CAPN is set only by the output conductance of the divider stacks, 0.18 pS there (1.2 pS at typ in mode 1). That is close to ngspice's pivot tolerance of 1e-13, so the matrix is treated as singular, and Newton fails even from the exact solution. Holding the differential mode at zero, a 1 TΩ resistor across the caps or pivtol=1e-15 each let it converge. The first two were diagnostics only. pivtol=1e-15 is now set for every simulation in ``signoff/caylog.toml``, because the node is real and the default tolerance treats it as missing. The common mode of the cap nodes is well defined, with about ±40 pA of trim authority.
 
-In the whole strip, every gmin or source-stepping path holds the pA-level cap nodes at 0 V until the shunt falls below about 1e-11 S. Their late rise moves the correction gates from 0.36 V to 0.78 V and turns both correction pairs on at once, and Newton does not follow that jump. Nodesets at the settled state converge by plain Newton, so the solution exists, but nodesets taken at one corner and mode do not carry to the others. A long transient fallback (1 ms steps for 3 s) did not settle it at slow_cold either. Whether a given bench and corner converges changes with unrelated edits. In the last whole run the operating point was lost at slow_cold in the ac, cascade, noise, rssi_m0 and loop benches, in mode 1 at typ in the loop and supply benches, and for 2 of the 20 duty seeds at typ. Every bench now runs op twice (the second starts from the first one's result) and then checks that cell 7 is balanced, that VREF lies between 0.6 V and 0.9 V and that the correction gates sit above 0.55 V, and prints a failing figure when they do not. A transient computes an operating point of its own, so each transient bench checks its first time point in the same way. The ac, noise and loop analyses also compute their own operating point, starting from the checked one. That point is not read back, and the signoff log notes any bench whose operating point needed ngspice's transient fallback. The lasting fix is an integrator output stage whose correction-gate common mode does not hang on the cap common mode, and it is not built yet.
+In the whole strip, every gmin or source-stepping path holds the pA-level cap nodes at 0 V until the shunt falls below about 1e-11 S. Their late rise moves the correction gates from 0.36 V to 0.78 V and turns both correction pairs on at once, and Newton does not follow that jump. Nodesets at the settled state converge by plain Newton, so the solution exists, but nodesets taken at one corner and mode do not carry to the others. A long transient fallback (1 ms steps for 3 s) did not settle it at slow_cold either. Whether a given bench and corner converges changes with unrelated edits. In the last whole run the operating point was lost at slow_cold in the ac, cascade, noise, rssi_m0 and loop benches, in mode 1 at typ in the loop and supply benches, and for 2 of the 20 duty seeds at typ. The first cut ran op twice in every bench (the second starting from the first one's result) and then checked that cell 7 is balanced, that VREF lies between 0.6 V and 0.9 V and that the correction gates sit above 0.55 V, and printed a failing figure when they did not. Those checks stay, and a transient bench checks its first time point in the same way, because a transient computes an operating point of its own. The lasting fix, an integrator output stage whose correction-gate common mode does not hang on the cap common mode, is the second cut below, and every bench now runs one plain op.
 
 Loop phase margin in mode 1
 ---------------------------
 
-The loop bench (signoff sim, schematic) gave 56.7° in mode 1 at typ (78° in mode 0) before the differencing-stage tails were filtered, against 60°, and 48° in mode 1 at fast, where the crossing is at 33 kHz. In scratch AC runs of the integrator alone its transconductance lags by 17° at 11.6 kHz and 41° at 33 kHz at typ in mode 1. The mirror gate nodes add only about 1°. The rest is the transit delay of the long weak-inversion stacks of the current divider (27° from the 16 × 12 µm NMOS sink stack, 7° from the 16 × 3 µm PMOS source stack), which grows with the square of the stack length and does not depend on current. Sink units of 3 µm in both the diodes and the stacks keep the 256 ratio and cut the lag at 11.6 kHz to about 5°, but they lower the sink diode voltage to 0.085 V at fast and double the divider's mismatch, so the change waits for the mismatch closure.
+The loop bench (signoff sim, schematic) gave 56.7° in mode 1 at typ (78° in mode 0) before the differencing-stage tails were filtered, against 60°, and 48° in mode 1 at fast, where the crossing is at 33 kHz. In scratch AC runs of the integrator alone its transconductance lags by 17° at 11.6 kHz and 41° at 33 kHz at typ in mode 1. The mirror gate nodes add only about 1°. The rest is the transit delay of the long weak-inversion stacks of the current divider (27° from the 16 × 12 µm NMOS sink stack, 7° from the 16 × 3 µm PMOS source stack), which grows with the square of the stack length and does not depend on current. Sink units of 3 µm in both the diodes and the stacks keep the 256 ratio and cut the lag at 11.6 kHz to about 5°, but they lower the sink diode voltage to 0.085 V at fast and double the divider's mismatch, so the change waited for the second cut, which replaced the divider (below).
 
 Integrator full-scale current in mode 0
 ---------------------------------------
 
-Scratch operating points of the integrator alone, with the caps held at their settled common mode, give 64 pA a side at full input in mode 0 at typ, 54 pA at slow, 69 pA at fast and 35 pA at slow_cold (the positive swing 28 pA, the negative 41 pA), against the 100 pA that the error-current budget assumes. Mode 1 gives 131 to 313 pA. gm_I is 0.68 nS in mode 0 and 2.59 nS in mode 1 at typ. The duty row measures the effect, and the full-scale current is raised with the mismatch closure.
+Scratch operating points of the integrator alone, with the caps held at their settled common mode, give 64 pA a side at full input in mode 0 at typ, 54 pA at slow, 69 pA at fast and 35 pA at slow_cold (the positive swing 28 pA, the negative 41 pA), against the 100 pA that the error-current budget assumes. Mode 1 gives 131 to 313 pA. gm_I is 0.68 nS in mode 0 and 2.59 nS in mode 1 at typ. The duty row measures the effect. The second cut widened the input range (below).

@@ -69,13 +69,17 @@ def test_duty_cycle_and_frequency():
         measure.duty_cycle(t, np.zeros_like(t), 0.6, 0, 200e-6)
 
 
+def integrate(t, current):
+    return np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))))
+
+
 def stepped_tone(high, low, lag=0.0):
-    """Square drive at 80 kHz, 50 % until 62.5 us and 40 % after, with the integrator current it makes."""
+    """Square drive at 80 kHz, 50 % until 62.5 us and 40 % after, with the charge that its current leaves."""
     t = np.linspace(0, 125e-6, 100001)
     phase = (t * 80e3) % 1.0
     drive = np.where(phase < np.where(t < 62.5e-6, 0.5, 0.4), 0.4, -0.4)
     current = np.where(np.roll(drive, int(lag * 800)) > 0, high, low)
-    return t, drive, current
+    return t, drive, integrate(t, current)
 
 
 FIRST = (18.75e-6, 62.5e-6)
@@ -84,31 +88,33 @@ SECOND = (81.25e-6, 125e-6)
 
 def test_implied_duty_known_answer():
     # 100 pA while high against 80 pA while low holds still at 80/180
-    t, drive, current = stepped_tone(100e-12, -80e-12)
-    settled, duty = measure.implied_duty(t, drive, current, FIRST, SECOND)
+    t, drive, charge = stepped_tone(100e-12, -80e-12)
+    settled, duty = measure.implied_duty(t, drive, charge, FIRST, SECOND)
     assert duty == pytest.approx(0.5, abs=0.003)
     assert settled == pytest.approx(0.4444, abs=0.003)
     # twice the high current settles at 80/280
-    t, drive, current = stepped_tone(200e-12, -80e-12)
-    assert measure.implied_duty(t, drive, current, FIRST, SECOND)[0] == pytest.approx(0.2857, abs=0.003)
+    t, drive, charge = stepped_tone(200e-12, -80e-12)
+    assert measure.implied_duty(t, drive, charge, FIRST, SECOND)[0] == pytest.approx(0.2857, abs=0.003)
 
 
-def test_implied_duty_ignores_lag_and_sign():
-    t, drive, current = stepped_tone(100e-12, -80e-12, lag=0.3)
-    assert measure.implied_duty(t, drive, current, FIRST, SECOND)[0] == pytest.approx(0.4444, abs=0.005)
-    assert measure.implied_duty(t, drive, -current, FIRST, SECOND)[0] == pytest.approx(0.4444, abs=0.005)
+def test_implied_duty_ignores_lag_scale_and_sign():
+    t, drive, charge = stepped_tone(100e-12, -80e-12, lag=0.3)
+    assert measure.implied_duty(t, drive, charge, FIRST, SECOND)[0] == pytest.approx(0.4444, abs=0.005)
+    assert measure.implied_duty(t, drive, -charge, FIRST, SECOND)[0] == pytest.approx(0.4444, abs=0.005)
+    # a charge read as volts on 100 pF, with an offset, settles at the same duty
+    assert measure.implied_duty(t, drive, 0.3 + charge / 100e-12, FIRST, SECOND)[0] == pytest.approx(0.4444, abs=0.005)
     # an inverted drive gives the complement
-    assert measure.implied_duty(t, -drive, current, FIRST, SECOND)[0] == pytest.approx(0.5556, abs=0.005)
+    assert measure.implied_duty(t, -drive, charge, FIRST, SECOND)[0] == pytest.approx(0.5556, abs=0.005)
 
 
 def test_implied_duty_rejects_flat_inputs():
-    t, drive, current = stepped_tone(100e-12, -80e-12)
+    t, drive, charge = stepped_tone(100e-12, -80e-12)
     with pytest.raises(WaveError):
         measure.implied_duty(t, drive, np.full_like(t, 1e-12), FIRST, SECOND)
     with pytest.raises(WaveError):
-        measure.implied_duty(t, np.full_like(t, 0.3), current, FIRST, SECOND)
+        measure.implied_duty(t, np.full_like(t, 0.3), charge, FIRST, SECOND)
     with pytest.raises(WaveError):
-        measure.implied_duty(t, drive, current, FIRST, FIRST)
+        measure.implied_duty(t, drive, charge, FIRST, FIRST)
 
 
 def test_in_phase():

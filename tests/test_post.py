@@ -40,8 +40,9 @@ def duty_record(path, out_duty, high, low, inverted):
     duty = np.where(t < 62.5e-6, out_duty, out_duty - 0.1)
     out = np.where(phase < duty, 1.2, 0.0)
     c7 = np.where(phase < duty, 0.3, -0.3) * (-1 if inverted else 1)
-    icap = np.where(c7 > 0, high, low)
-    write(path, "time out c7 icap", zip(t, out, c7, icap))
+    current = np.where(c7 > 0, high, low)
+    capdiff = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t)))) / 100e-12
+    write(path, "time out c7 capdiff", zip(t, out, c7, capdiff))
 
 
 def figures_of(text):
