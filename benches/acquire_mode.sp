@@ -31,7 +31,8 @@ if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0
   echo "error: operating point not settled"
   echo "acquire_mode_ms = 99"
 end
-tran 0.1u 2.1m 0 0.25u
+* 1.2 ms of record reads a settling time of up to 1.1 ms, and keeps a mode 1 run near 6 minutes
+tran 0.1u 1.2m 0 0.25u
 * the transient starts from an operating point of its own, so that point is checked too
 if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
   echo "error: transient starts from an unsettled operating point"

@@ -19,8 +19,9 @@ cout out 0 10f
 crssi rssi 0 2p
 
 * first-order gear, because second order stalled with "timestep too small" at inp near
-* random zero crossings of the input
-.options maxord=1
+* random zero crossings of the input. The operating point stalled at slow with gmin steps of
+* three (doc/failures.rst), and steps of two reach it at every corner.
+.options maxord=1 gminfactor=2
 .control
 save v(rssi) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
 op

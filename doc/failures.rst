@@ -56,3 +56,38 @@ Integrator full-scale current in mode 0
 ---------------------------------------
 
 Scratch operating points of the integrator alone, with the caps held at their settled common mode, give 64 pA a side at full input in mode 0 at typ, 54 pA at slow, 69 pA at fast and 35 pA at slow_cold (the positive swing 28 pA, the negative 41 pA), against the 100 pA that the error-current budget assumes. Mode 1 gives 131 to 313 pA. gm_I is 0.68 nS in mode 0 and 2.59 nS in mode 1 at typ. The duty row measures the effect. The second cut widened the input range (below).
+
+Second cut of the integrator
+----------------------------
+
+The second cut keeps the OTA's gm_I and the 2 × 100 pF of cap_cmim, and replaces the rest. Three parts failed on the way.
+
+The widened input range (I_FS ≥ 100 pA with gm_I unchanged, so I_FS/gm_I ≥ 143 mV) could not be had from a tailed weak-inversion pair: widening its range with degeneration or diodes lowered gm_I with it. The pair now has no tail. Its common source is held at the level of a replica follower driven from the input common mode, so its current rises with the input until a shunt reaches its limit of about seven times the quiescent pair current. The sources divide by 256 through 64 parallel 0.75 µm × 4 µm units into four in series, short enough that the integrator lags by at most 6.4° at the 33 kHz mode 1 crossing at fast (scratch AC runs of the integrator alone). The sinks keep long 16 × 0.3 µm × 24 µm stacks, but they carry only the common mode (three quarters of the source current), so their transit lag stays out of the differential path. Scratch operating points of the integrator alone gave I_FS of 100 pA a side at slow_cold in mode 0 (the lowest case) and gm_I of 0.595 nS in mode 0 and 2.53 nS in mode 1 at typ.
+
+The folded output stage (DR-13) first carried its own noise onto the correction gates at full bandwidth, where it adds to the strip's input noise. Each rppd load now has 1.73 pF across it and the degeneration of the PMOS pair a zero capacitor, which puts a pole near 47 kHz on the loads with the correction gates, against the 300 kHz of the plan, while the zero keeps the gain and phase from the caps to the gates flat at both loop crossings. loop_stability holds in both modes at every corner with it. With the zero capacitors across the degeneration the operating point failed at slow_cold, and grounding them (one to VSS from each end) restored it.
+
+The cap common-mode loop holds CAPP and CAPN at about 0.2 V + 4·U_T from a PTAT replica, with a push authority of 47 to 144 nA across the corners in scratch runs of the output stage. At 105 °C with ff transistors and 1.08 V (ff_hot_low, a crossing outside CI) the sinks' leakage overpowers it in mode 0, and the caps settle near 0.13 V (error_current run, doc/recorded_runs.rst).
+
+Operating point with picoampere nodes
+-------------------------------------
+
+With the second cut in place, a converged operating point at reltol 1e-3 that was re-run at reltol 1e-4 failed, and vntol of 1 µV could not be met at the cap nodes, whose currents are picoamperes. Every simulation now runs with reltol 1e-3, vntol 1e-4 and gminfactor 3 (``signoff/caylog.toml``), next to pivtol 1e-15. Slow in mode 0 needed vntol of at least 3e-5.
+
+The power-up charge path of the output stage, driven by a comparator on the cap common mode, gave the operating point a second state with the charge path on, and the homotopy ended in it. The comparator's tail is now gated by a power-up timer: a cap_cmim from VDD to the timer node, discharged by a weak keeper, so the timer sits at VSS in any operating point and the charge path is off there. In scratch op runs of the whole strip with this fix, one plain op converged at all four corners in both modes and for the 20 mismatch seeds at typ.
+
+Fast path and the operating point
+---------------------------------
+
+The fast path of DR-14 is not in the strip. Each of the following designs kept the acquisition's function on paper but broke the strip's operating point, and the integrator does not instantiate ``spice/fastpath.spice``. The figures come from scratch op runs of the whole strip with the fast path instantiated, in both modes.
+
+1. One bipolar duty detector, a node pumped up while cell 7 sat high and down while it sat low, with a leak towards a mid-rail reference and trip comparators either side. The op failed at slow in mode 0, where gmin stepping pulled the detector node to 0 V, which tripped the fast path on.
+2. Two unipolar detectors resting at VSS, each pumped up by 20 nA while its side is high, down by 20 nA while the other side is high, and discharged by 0.9 nA, with a trip stage each and weak diode clamps. Its stacked devices were made single and its NOR gates given keepers so that no node rests afloat. The op converged at the four corners, but failed for seeds 1, 3, 15 and 16 of the six seeds tried at typ. A run with ngspice's gmin steps printed showed the stall at a shunt of 1.12e-9 S. With such a shunt the caps are held away from the loop, cell 7 is stuck, the detectors trip and the fast path regulates the caps in DC, a branch of solutions that does not exist without the shunt.
+3. A soft enable, in which the fast current is a copy of the clamp current, so no trip stage switches. The same four seeds failed.
+4. The second design with U and L gated by an arm node, held high by about 50 pA so that a large shunt holds it low. Dynamic gmin stepping then reached 1e-12 S at seed 15, but the last step failed, and with the gate's inner node moved every case failed, typ too.
+
+With the second design active, the acquisition transients at typ also stopped after 40 to 50 µs with "timestep too small" at INP. Option changes (itl1, gminfactor 2, gmin and source step counts, gmin of 1e-13 and 1e-14, rshunt) did not help. The acquisition rows run in CI on the strip without a fast path and stay in ``signoff/pending``.
+
+Operating point of the RSSI and FSK benches
+-------------------------------------------
+
+The whole run on the second cut (signoff run, schematic) lost the operating point of rssi_m0 at slow and of fsk at typ to ngspice's transient fallback, while the same strip converged in the other benches and in scratch op runs with plain sources at every corner. With ngspice's gmin steps printed, the rssi_m0 deck at slow stalled at a shunt of 5.75e-11 S. Operating points with shunts of 7e-11, 5e-11 and 3e-11 S differ mainly at the inner nodes of the OTA's source stacks (0.31 V to 0.95 V), whose conductance at picoamperes is of the same order as the shunt, while the caps sit near 0.01 V. Which deck stalls there depends on details that do not change the circuit, such as a behavioural source at the input or a second strip. Gmin steps of two (rssi_m0, every corner) and of four (fsk, which runs at typ only) reach the operating point in these decks, found by trying factors from 1.5 to 5 on each, and each deck sets its own factor. The fsk deck also needed first-order gear, as the tone and duty benches do, because its transient then stopped with "timestep too small" at INPI.

@@ -1,8 +1,9 @@
 caylog integrator error current on the cap pair at full correction
 * the integrator with its inputs balanced by a real cell, the correction gates of a
-* differencing stage as its load, and CAPP held in turn at the cap common mode + and - 0.2 V.
-* CAPN stays free, so the common-mode loop trims until CAPN's own net current is zero and the
-* hold source carries the difference of the two caps' error currents.
+* differencing stage as its load, and CAPP held in turn at 0.5 V and 0.1 V, the design common
+* mode (0.3 V) + and - 0.2 V, which is the largest correction. CAPN stays free, so the common-mode
+* loop trims until CAPN's own net current is zero and the hold source carries the difference of the
+* two caps' error currents.
 
 .param md=0
 vdd VDD 0 {vdd}
@@ -32,14 +33,12 @@ foreach mode 0 1
   op
   let common = (v(xint.capp) + v(xint.capn)) / 2
   echo "mode $mode free caps at $&common V"
-  * each op starts a plot of its own, so the common mode is kept as a variable
-  set cm0 = "$&common"
   * capp above (1), then below (2) the common mode
   foreach side 1 2
     if $side = 1
-      let target = $cm0 + 0.2
+      let target = 0.5
     else
-      let target = $cm0 - 0.2
+      let target = 0.1
     end
     alter vhold dc = $&target
     alter rhold = 1
@@ -49,6 +48,8 @@ foreach mode 0 1
     let error_pa = -i(vhold) * 1e12
     let half_pa = error_pa / 2
     echo "mode $mode side $side: capp $&capp V capn $&capn V hold current $&error_pa pA, (ip - in)/2 = $&half_pa pA"
+    echo "error_m{$mode}_s{$side}_pa = $&half_pa"
+    echo "capn_m{$mode}_s{$side} = $&capn"
     alter rhold = 1e12
   end
 end

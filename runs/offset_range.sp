@@ -7,9 +7,8 @@ vmode mode 0 {vdd*md}
 
 * differential offset split about the 0.75 V common mode
 vcm cm 0 0.75
-voffset offset 0 dc 0
-esp sp cm offset 0 0.5
-esn sn cm offset 0 -0.5
+vsp sp cm dc 0
+vsn sn cm dc 0
 rsp sp inp 500
 rsn sn inn 500
 
@@ -18,25 +17,36 @@ xload outb out vdd 0 sg13g2_inv_1
 cout out 0 10f
 crssi rssi 0 2p
 
+* each offset gets an operating point of its own, because a dc sweep from point to point lost
+* the loop near the end of the range and fell back to gmin stepping at almost every point. An
+* operating point that ends unbalanced with almost no correction is one that ngspice did not
+* find (the homotopy's rest state), not the end of the range, and is printed as undecided.
+.options gminfactor=2
 .control
-save v(offset) v(xdut.c7p) v(xdut.c7n) v(xdut.corp) v(xdut.corn)
+save v(xdut.c7p) v(xdut.c7n) v(xdut.corp) v(xdut.corn) v(xdut.vref)
 foreach mode 0 1
-  alterparam md=$mode
-  reset
-  * the loop holds cell 7 balanced until the correction runs out
-  dc voffset 0 50m 0.25m
-  let balance = abs(v(xdut.c7p) - v(xdut.c7n))
-  let correction = v(xdut.corp) - v(xdut.corn)
-  meas dc positive find v(offset) when balance=0.02 cross=1
-  meas dc positive_swing find correction when balance=0.02 cross=1
-  dc voffset 0 -50m -0.25m
-  let balance = abs(v(xdut.c7p) - v(xdut.c7n))
-  let correction = v(xdut.corp) - v(xdut.corn)
-  meas dc negative find v(offset) when balance=0.02 cross=1
-  meas dc negative_swing find correction when balance=0.02 cross=1
-  let positive_mv = positive * 1e3
-  let negative_mv = negative * 1e3
-  echo "mode $mode cancels $&negative_mv mV to $&positive_mv mV, correction $&negative_swing V to $&positive_swing V"
+  foreach offset 0.015 0.0175 0.02 0.0225 0.025 -0.015 -0.0175 -0.02 -0.0225 -0.025
+    alterparam md=$mode
+    reset
+    let half = $offset / 2
+    alter vsp dc = $&half
+    let half = -$offset / 2
+    alter vsn dc = $&half
+    op
+    let balance = abs(v(xdut.c7p) - v(xdut.c7n))
+    let correction = v(xdut.corp) - v(xdut.corn)
+    let offset_mv = 1000 * $offset
+    if abs(v(xdut.c7p) - v(xdut.c7n)) < 0.02 & v(xdut.vref) > 0.6 & v(xdut.vref) < 0.9
+      echo "mode $mode offset $&offset_mv mV: cancelled, correction $&correction V"
+    else
+      if abs(v(xdut.corp) - v(xdut.corn)) < 0.05
+        echo "mode $mode offset $&offset_mv mV: undecided, no operating point found (cell 7 $&balance V, correction $&correction V)"
+      else
+        echo "mode $mode offset $&offset_mv mV: not cancelled, cell 7 $&balance V off balance, correction $&correction V"
+      end
+    end
+  end
 end
+echo "points_run = 20"
 .endc
 .end

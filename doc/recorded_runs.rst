@@ -1,0 +1,156 @@
+Recorded runs
+=============
+
+These runs sit outside CI. Each is a make target that runs ``signoff sim`` on ``runs/recorded.toml``, which includes the strip's configuration and adds the crossing corners and the run decks in ``runs/``. Every figure below comes from the schematic netlist.
+
+Forced common mode of the caps
+------------------------------
+
+``make forced_cm`` drives CAPP and CAPN through 1 kΩ from bench sources on a copy of the integrator's level (output stage, bias, differencing stage and cell 1 as the load, the OTA's sink diodes fed by bench currents). The caps' common mode is swept from 0 V to 0.45 V at three differences, 0 and ±0.2 V, in both modes (``runs/forced_cm.sp``). The table gives the largest change of CORP − CORN over the sweep at a difference of ±0.2 V, the largest change of the two correction currents (xmc1 and xmc2 in the differencing stage) relative to their value at a 0.3 V common mode, and the range of the correction gates' common mode about VREF.
+
+.. list-table:: Forced common mode, 0 V to 0.45 V (forced_cm, schematic)
+   :header-rows: 1
+
+   * - corner
+     - mode
+     - CORP − CORN at 0.3 V (mV)
+     - its change over the sweep (mV)
+     - largest change of a correction current (%)
+     - gate common mode about VREF (mV)
+   * - typ
+     - 0
+     - 198.4
+     - 2.64
+     - 0.6
+     - -6.6 to -1.8
+   * - typ
+     - 1
+     - 198.4
+     - 2.64
+     - 0.47
+     - -6.6 to -1.8
+   * - slow
+     - 0
+     - 192.8
+     - 3.41
+     - 0.56
+     - -10.9 to -5.6
+   * - slow
+     - 1
+     - 192.8
+     - 3.41
+     - 0.48
+     - -10.9 to -5.6
+   * - fast
+     - 0
+     - 200.6
+     - 2.53
+     - 0.94
+     - 10.1 to 14.7
+   * - fast
+     - 1
+     - 200.5
+     - 2.53
+     - 0.6
+     - 10.1 to 14.7
+   * - slow_cold
+     - 0
+     - 195.4
+     - 4.41
+     - 1.91
+     - -1.8 to 4.7
+   * - slow_cold
+     - 1
+     - 195.4
+     - 4.41
+     - 0.83
+     - -1.8 to 4.7
+
+With the caps' difference at zero, CORP − CORN stays within 1 µV over the whole sweep at every corner. A 0.2 V difference at the caps gives 193 to 201 mV at the gates, a gain near 1, and the largest change over the sweep is 4.4 mV (2.3 %) at slow_cold. Both correction currents change by less than 2 %, so the correction does not hang on the caps' common mode.
+
+Error current on the cap pair
+-----------------------------
+
+``make error_current`` runs the integrator with its inputs balanced by a gain cell whose inputs sit at its own output common mode, and the correction gates of a differencing stage as its load (``runs/error_current.sp``). CAPP is held in turn at 0.5 V and 0.1 V, the design common mode of 0.3 V ± 0.2 V (the largest correction), while CAPN stays free, so the common-mode loop trims until CAPN's own net current is zero. The hold source then carries the difference of the two caps' error currents, and the table gives half of it, the error current I_err of the duty budget (duty error I_err / (2·I_FS)).
+
+.. list-table:: Error current at 105 °C (error_current, schematic)
+   :header-rows: 1
+
+   * - corner
+     - mode
+     - CAPP 0.5 V: CAPN, I_err
+     - CAPP 0.1 V: CAPN, I_err
+   * - slow (ss, 1.08 V, wcs)
+     - 0
+     - 0.160 V, 2.18 pA
+     - 0.561 V, −3.98 pA
+   * - slow
+     - 1
+     - 0.182 V, 2.77 pA
+     - 0.585 V, −9.62 pA
+   * - ff_hot_low (ff, 1.08 V, bcs)
+     - 0
+     - 0.115 V, 5.03 pA
+     - 0.114 V, −0.89 pA
+   * - ff_hot_low
+     - 1
+     - 0.156 V, 3.98 pA
+     - 0.553 V, −7.57 pA
+
+At slow the mode 0 error current stays within the 4 pA of the budget (3.98 pA at the lower hold), a duty error of about 2 % at I_FS = 100 pA. In mode 1, I_FS is four times larger, so 9.62 pA weighs as 2.4 pA would in mode 0. At ff_hot_low in mode 0 the common-mode loop does not hold the caps: with CAPP at either level CAPN stays near 0.11 V, because the leakage of the sinks at 105 °C with ff devices exceeds the loop's push, and the error current reaches 5.03 pA, beyond the budget. This case is listed in ``signoff/pending`` (crossing_ff_hot_low).
+
+Crossing runs
+-------------
+
+``make crossings`` runs the startup, ac, cascade, loop, tone and rssi_m0 benches once at the three crossings of the specification's ranges that the signoff corners leave out: ff_hot_low (ff, 1.08 V, 105 °C, bcs passives), ss_bcs (ss, 1.08 V, −40 °C, bcs passives) and ff_wcs (ff, 1.32 V, −40 °C, wcs passives). ss at −40 °C and 1.08 V with wcs passives is the signoff corner slow_cold.
+
+.. list-table:: Crossing runs (schematic)
+   :header-rows: 1
+
+   * - row (bench)
+     - limit
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - gain_m0 (ac), dB
+     - ≥ 70
+     - 92.6
+     - 99.9
+     - 108.0
+   * - gain_m1 (ac), dB
+     - ≥ 70
+     - 88.8
+     - 96.2
+     - 104.1
+   * - hp_corner_m0 (ac), kHz
+     - ≤ 20
+     - 2.22
+     - 5.75
+     - 12.80
+   * - cascade_bw_m1 (cascade), MHz
+     - ≥ 15
+     - 52.9
+     - 45.2
+     - 37.6
+   * - loop_stability (loop), deg
+     - ≥ 60
+     - 88.4
+     - 85.9
+     - 80.4
+   * - function_corners (tone), %
+     - ≤ 1
+     - 0.0077
+     - not judged
+     - 0.0030
+   * - rssi_m0 (rssi_m0), dB
+     - ≤ 1.5
+     - 0.39
+     - 0.41
+     - 0.32
+   * - bias_startup (startup), µs
+     - ≤ 50
+     - 0.98
+     - 3.27
+     - 2.50
+
+At ss_bcs the tone bench's operating point fell back to ngspice's transient op and left the loop unsettled, so the bench printed its failing figure and function_corners is not judged there. A rerun with gmin steps of two failed the same way. The case is listed in ``signoff/pending`` (crossing_ss_bcs). The RSSI slope at the crossings is 4.37 mV/dB (ff_hot_low), 3.44 mV/dB (ss_bcs) and 3.36 mV/dB (ff_wcs) in mode 0.
