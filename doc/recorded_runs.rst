@@ -68,6 +68,50 @@ Forced common mode of the caps
 
 With the caps' difference at zero, CORP − CORN stays within 1 µV over the whole sweep at every corner. A 0.2 V difference at the caps gives 193 to 201 mV at the gates, a gain near 1, and the largest change over the sweep is 4.4 mV (2.3 %) at slow_cold. Both correction currents change by less than 2 %, so the correction does not hang on the caps' common mode.
 
+Offset range
+------------
+
+``make offset_range`` gives the whole strip a DC input offset at slow_cold, split ±half about the 0.75 V input common mode through the 500 Ω sources, and finds one operating point for each of ±15, ±17.5, ±20, ±22.5 and ±25 mV in both modes (``runs/offset_range.sp``). A point counts as cancelled when cell 7 sits within 20 mV of balance with VREF settled. An operating point that ends off balance with less than 50 mV of correction is the homotopy's rest state, a point that ngspice did not find, and is counted as undecided rather than as the end of the range.
+
+.. list-table:: Input offset at slow_cold (offset_range, schematic), CORP − CORN in V
+   :header-rows: 1
+
+   * - offset (mV)
+     - mode 0
+     - mode 1
+   * - +15
+     - cancelled, 0.272
+     - cancelled, 0.298
+   * - +17.5
+     - cancelled, 0.324
+     - cancelled, 0.351
+   * - +20
+     - cancelled, 0.409
+     - undecided
+   * - +22.5
+     - undecided
+     - undecided
+   * - +25
+     - undecided
+     - not cancelled, 0.528
+   * - −15
+     - cancelled, −0.272
+     - undecided
+   * - −17.5
+     - undecided
+     - undecided
+   * - −20
+     - cancelled, −0.409
+     - cancelled, −0.410
+   * - −22.5
+     - undecided
+     - not cancelled, −0.496 (cell 7 21 mV off)
+   * - −25
+     - undecided
+     - not cancelled, −0.528
+
+The loop cancels 20 mV in mode 0 on both sides, and in mode 1 20 mV on the negative side and 17.5 mV on the positive side, where the 20 mV point is undecided. In mode 1 the correction stops near ±0.53 V at the gates, so the range ends between 20 and 22.5 mV. Of the 20 operating points, 9 were undecided, so the end of the mode 0 range above 20 mV is not known from this run. The tone bench's 15 mV (function_corners) lies inside the range in both modes.
+
 Error current on the cap pair
 -----------------------------
 

@@ -31,28 +31,33 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/caylog.s
 
 ## Results
 
-All figures come from one `signoff run signoff/caylog.toml`, made by `.ci/run` in a clean clone of commit 4a2995a, on the schematic netlist (no block is drawn yet), one run of each bench at each corner (typ: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 105 °C; fast: ff, 1.32 V, −40 °C; slow_cold: ss, 1.08 V, −40 °C). A dash means that the bench ran but its operating point did not converge, so the row is not judged there (see `doc/failures.rst`). Every row that is not met at each corner stands in `signoff/pending`.
+All figures come from one `signoff run signoff/caylog.toml` of commit c74a483 on the schematic netlist (no block is drawn yet), one run of each bench at each corner (typ: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 105 °C; fast: ff, 1.32 V, −40 °C; slow_cold: ss, 1.08 V, −40 °C), and the 20 duty seeds at typ. Every bench ran one plain op, and no run fell back to ngspice's transient operating point. Every row that is not met at each corner stands in `signoff/pending`.
 
 | row | bench | limit | typ | slow | fast | slow_cold | status |
 |---|---|---|---|---|---|---|---|
-| gain_m0 (dB, 200 kHz) | ac | ≥ 70 | 98.7 | 91.8 | 106.5 | – | pending |
-| gain_m1 (dB, 2 MHz) | ac | ≥ 70 | 95.2 | 89.1 | 101.4 | – | pending |
-| hp_corner_m0 (kHz) | ac | ≤ 20 | 5.1 | 1.9 | 15.6 | – | pending |
-| cascade_bw_m1 (MHz) | cascade | ≥ 15, extracted | 48.5 | 47.6 | 48.7 | – | pending (schematic only) |
-| noise_m1 (nV/√Hz, 1 MHz) | noise | ≤ 8 | 6.76 | 7.66 | 5.91 | – | pending |
-| rssi_m0 (dB) | rssi_m0 | ≤ 1.5 | 0.46 | 0.42 | 0.31 | – | pending |
-| rssi_m1 (dB) | rssi_m1 | ≤ 1.5 | 0.44 | 0.38 | 0.48 | 0.47 | met |
-| RSSI slope, mode 0 (mV/dB) | rssi_m0 | | 3.74 | 4.07 | 3.46 | – | |
-| RSSI slope, mode 1 (mV/dB) | rssi_m1 | | 3.80 | 4.07 | 3.56 | 3.37 | |
-| duty (%, 20 seeds) | duty | 45 to 55 | 48.2 to 51.9 (18 seeds) | | | | pending |
-| supply_m1 (mA) | supply | ≤ 5 | – | | | | pending |
+| gain_m0 (dB, 200 kHz) | ac | ≥ 70 | 98.6 | 91.7 | 106.6 | 101.1 | met |
+| gain_m1 (dB, 2 MHz) | ac | ≥ 70 | 95.2 | 89.1 | 101.5 | 98.3 | met |
+| hp_corner_m0 (kHz) | ac | ≤ 20 | 4.42 | 1.74 | 15.54 | 4.54 | met |
+| cascade_bw_m1 (MHz) | cascade | ≥ 15, extracted | 45.0 | 43.8 | 45.5 | 37.4 | met on the schematic, extraction pending |
+| noise_m1 (nV/√Hz, 1 MHz) | noise | ≤ 8 | 6.55 | 7.22 | 6.06 | 5.59 | met |
+| rssi_m0 (dB) | rssi_m0 | ≤ 1.5 | 0.46 | 0.42 | 0.28 | 0.33 | met |
+| rssi_m1 (dB) | rssi_m1 | ≤ 1.5 | 0.46 | 0.41 | 0.51 | 0.49 | met |
+| RSSI slope, mode 0 (mV/dB) | rssi_m0 | | 3.74 | 4.06 | 3.46 | 3.33 | |
+| RSSI slope, mode 1 (mV/dB) | rssi_m1 | | 3.79 | 4.07 | 3.56 | 3.36 | |
+| duty (%, 20 seeds) | duty | 45 to 55 | 47.61 to 51.28 | | | | met |
+| supply_m1 (mA) | supply | ≤ 5 | 0.965 | | | | met |
+| supply_m0 (mA, stretch) | supply | ≤ 1 | 0.280 | | | | met |
 | function_typ (symbol errors) | fsk | 0 | 0 | | | | met |
-| function_corners (% frequency error) | tone | ≤ 1 | 0.0013 | 0.0010 | 0.0019 | 0.0023 | met |
-| loop_stability (deg) | loop | ≥ 60 | – | 81.5 | 49.4 | – | pending |
-| bias_startup (µs) | startup | ≤ 50 | 1.04 | 2.02 | 0.52 | 4.21 | met |
+| function_corners (% frequency error) | tone | ≤ 1 | 0.0035 | 0.0026 | 0.0028 | 0.0058 | met |
+| loop_stability (deg) | loop | ≥ 60 | 86.6 | 88.5 | 80.4 | 86.3 | met |
+| bias_startup (µs) | startup | ≤ 50 | 2.27 | 2.78 | 1.85 | 4.11 | met |
+| acquire_power (ms) | acquire_power | ≤ 2 | – | – | – | – | pending |
+| acquire_mode, mode 0 to 1 (ms) | acquire_mode | ≤ 2 | 0.24 | – | 0.26 | – | pending |
+| acquire_mode, mode 1 to 0 (ms) | acquire_mode | ≤ 2 | 0.48 | – | 0.75 | – | pending |
+| acquire_walk (ms) | acquire_walk | ≤ 2 | – | – | – | – | pending |
 | model_slope, group_delay | model | | | | | | not built |
 
-Two of the 20 duty seeds and the mode 1 operating point of the supply bench at typ did not converge. The idle supply current read from that unsettled state is 0.95 mA in mode 1 and 0.28 mA in mode 0 (supply bench, typ, schematic).
+The acquisition rows are the project's own, on a 1 mV tone at 80 kHz in mode 0, judged on OUT's duty over each period. A dash there means that the duty did not settle within 45 to 55 % in the record. Without a fast path OUT's duty stays at 100 % for the whole record after power-up (2.4 ms) and after the walked correction (2.1 ms), and after a MODE edge it is still 57.7 % and 38.7 % at slow and 86.1 % and 0 % at slow_cold at the end of the 1.2 ms record. The crossing corners, the offset range, the error current and the forced common-mode run are in `doc/recorded_runs.rst`.
 
 ## Set-up and test
 
@@ -64,3 +69,5 @@ make test
 ```
 
 `make test` runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make sim` runs the tone, fsk and RSSI benches at typ and prints a table of their figures, and `make BENCH` (for example `make duty CORNER=slow`) runs one bench at one corner.
+
+`make recorded` runs the runs kept outside CI, one by one as `make forced_cm`, `make offset_range`, `make error_current` and `make crossings`, on `runs/recorded.toml`, which adds the crossing corners to the strip's configuration. Their results, failures included, are in `doc/recorded_runs.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and every design failure met on the way, with its cause and fix, is in `doc/failures.rst`.
