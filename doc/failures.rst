@@ -78,12 +78,14 @@ The power-up charge path of the output stage, driven by a comparator on the cap 
 Fast path and the operating point
 ---------------------------------
 
-The fast path of DR-14 is not in the strip. Each of the following designs kept the acquisition's function on paper but broke the strip's operating point, and the integrator does not instantiate ``spice/fastpath.spice``. The figures come from scratch op runs of the whole strip with the fast path instantiated, in both modes.
+The fast path of DR-14 is not in the strip, and the integrator does not instantiate ``spice/fastpath.spice``. The first four of the following designs broke the strip's operating point. The fifth kept it, but its transients were too slow to run and not all of its duties were shown. The figures come from scratch runs of the whole strip with the fast path instantiated, in both modes, and of the fast path alone with the bias block and held caps.
 
 1. One bipolar duty detector, a node pumped up while cell 7 sat high and down while it sat low, with a leak towards a mid-rail reference and trip comparators either side. The op failed at slow in mode 0, where gmin stepping pulled the detector node to 0 V, which tripped the fast path on.
 2. Two unipolar detectors resting at VSS, each pumped up by 20 nA while its side is high, down by 20 nA while the other side is high, and discharged by 0.9 nA, with a trip stage each and weak diode clamps. Its stacked devices were made single and its NOR gates given keepers so that no node rests afloat. The op converged at the four corners, but failed for seeds 1, 3, 15 and 16 of the six seeds tried at typ. A run with ngspice's gmin steps printed showed the stall at a shunt of 1.12e-9 S. With such a shunt the caps are held away from the loop, cell 7 is stuck, the detectors trip and the fast path regulates the caps in DC, a branch of solutions that does not exist without the shunt.
 3. A soft enable, in which the fast current is a copy of the clamp current, so no trip stage switches. The same four seeds failed.
 4. The second design with U and L gated by an arm node, held high by about 50 pA so that a large shunt holds it low. Dynamic gmin stepping then reached 1e-12 S at seed 15, but the last step failed, and with the gate's inner node moved every case failed, typ too.
+
+5. The second design with an arm stage that holds U and L low while both caps, read through their guard buffers, sit near VSS, which they do only early in power-up and under a shunt on every node. The 20 nA detector pump was cut to 6 nA with its ratios kept, because the trip point lies near 0.13 V and the detector tripped after 43 µs. The comparator diodes got a standing 0.27 nA, and the control nets 0.1 pF each, because diodes waking from zero current and sharp edges on bare gates collapsed the time step. One plain op then converged at the four corners in both modes and for the 20 seeds at typ. In a bench of the fast path alone the detector tripped after 135 µs at typ and 104 µs at slow, the current was +19.7 and −19.9 nA at typ, and the leakage into a cap when off at slow was at most 81 fA. The acquisition benches at typ had not finished after 30 minutes, and a bench of the duty threshold stopped with a collapsed time step at the bias block, so the threshold and the release with a 50 % tone were not shown.
 
 With the second design active, the acquisition transients at typ also stopped after 40 to 50 µs with "timestep too small" at INP. Option changes (itl1, gminfactor 2, gmin and source step counts, gmin of 1e-13 and 1e-14, rshunt) did not help. The acquisition rows run in CI on the strip without a fast path and stay in ``signoff/pending``.
 

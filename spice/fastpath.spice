@@ -1,14 +1,14 @@
-* caylog fast path of the offset loop, third attempt, not instantiated in the strip.
+* caylog fast path of the offset loop, not instantiated in the strip.
 * A slew-only current of about 20 na into each integrator cap (up raises capp and lowers capn while
 * cell 7 sits high, down the other way), signed cycle by cycle by two dead-zone comparators on cell
 * 7 and enabled only while one of two duty detectors sees a duty error beyond about 3.5 %. It adds
 * no small-signal gm to the loop. Nothing switches on the caps: the devices on them are off at zero
 * gate drive with a guard holding their far nodes at the cap voltage. At rest (no tone, or a
-* limiting tone at 50 % duty) every control node sits at a rail with the path off.
-* With it in the integrator the strip's operating point converged at the four corners but not for
-* seeds 1, 3, 15 and 16 of the 6 mismatch seeds tried at typ, and the acquisition transients stopped
-* with a collapsed time step, so the integrator does not instantiate it (doc/failures.rst, "Fast path
-* and the operating point").
+* limiting tone at 50 % duty) every control node sits at a rail with the path off, and the arm
+* stage holds it off while both caps sit near vss.
+* With it in the integrator the strip's operating point converged, but the acquisition benches ran
+* past 30 minutes a run at typ and its duty-threshold bench stopped with a collapsed time step, so
+* the integrator does not instantiate it (doc/failures.rst, "Fast path and the operating point").
 .subckt fastpath VDD VSS INP INN CAPP CAPN VBN VBF MODE MODEB
 
 * reference, about 140 na from the flat line, divided by seven
@@ -25,9 +25,9 @@ xpb PBIAS PBIAS VDD VDD sg13_lv_pmos w=3.5u l=20u ng=7 as=0.74p ad=0.74p ps=6.96
 xpn NBIAS PBIAS VDD VDD sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pmos unit, so strong inversion at 20 na
 xnb NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; nmos unit, 20 na
 * detector line, cascoded so that the sinks copy the diode at any drain voltage
-xpd NCAS PBIAS VDD VDD sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpd NCAS PBIAS VDD VDD sg13_lv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.3 of the unit, 6 na, the same device as the pumps
 xndc NCAS NCAS NDET VSS sg13_lv_nmos w=5.5u l=4u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u ; same fingers as the cascodes it biases
-xnd NDET NDET VSS VSS sg13_lv_nmos w=5.5u l=40u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u ; eleven fingers, so one finger carries 1.8 na
+xnd NDET NDET VSS VSS sg13_lv_nmos w=5.5u l=40u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u ; eleven fingers, so one finger carries 0.55 na
 
 * input filter, a light load on cell 7
 * long pmos channels with the gate at vss stand in for megaohm resistors; about 0.5 us keeps
@@ -65,6 +65,29 @@ xl7 LSINK LSINK VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd
 xl8 L LSINK VSS VSS sg13_lv_nmos w=2.4u l=4u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
 xlt LTAIL NBIAS VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* standing current in every comparator diode
+* a diode that wakes from zero current at each edge of cell 7 collapsed the time step
+xus1 USOURCE NDET USS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.095p ps=1.68u pd=0.88u ; half an ndet finger, 0.27 na
+xus2 USS NDET VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.095p ad=0.17p ps=0.88u pd=1.68u
+xud1 UDIODE NDET UDS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.095p ps=1.68u pd=0.88u
+xud2 UDS NDET VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.095p ad=0.17p ps=0.88u pd=1.68u
+xls1 LSOURCE NDET LSS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.095p ps=1.68u pd=0.88u
+xls2 LSS NDET VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.095p ad=0.17p ps=0.88u pd=1.68u
+xld1s LDIODE NDET LDS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.095p ps=1.68u pd=0.88u
+xld2s LDS NDET VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.095p ad=0.17p ps=0.88u pd=1.68u
+
+* arm
+* both caps sit near vss only early in power-up and under a shunt on every node (gmin stepping),
+* which keeps the loop open. The comparator outputs are held low there, so that the fast path
+* cannot take the loop over in a state the strip never reaches. The buffered caps are read, so
+* the caps carry no more load. The pull-up is a long channel, not a current source, because a
+* high-gain arm stage failed the operating point at slow in mode 0.
+xab ARMB VSS VDD VDD sg13_lv_pmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; several megaohms, about 50 na into a grounded node
+xap ARMB KP VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; arms between about 0.07 and 0.25 v on either cap
+xan ARMB KN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xug U ARMB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; overrides the comparator outputs
+xlg L ARMB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * u is high while cell 7 sits above the dead zone and l while it sits below
 xiubn UB U VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, limits crowbar current on slow edges
 xiubp UB U VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -78,38 +101,38 @@ xildp LD LB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=
 
 * duty detectors
 * two unipolar detectors that rest at vss, so that with no tone, at the balanced rest state and
-* under gmin every node here sits where the fast path is off. vh pumps 20 na up while u and 20 na
-* down while l, against a constant 0.9 na discharge and the clamp's 0.5 na at the trip point, so
+* under gmin every node here sits where the fast path is off. vh pumps 6 na up while u and 6 na
+* down while l, against a constant 0.27 na discharge and the clamp's 0.15 na at the trip point, so
 * it trips only while the high duty exceeds the low duty by about 7 %, a duty error of 3.5 %; vl is
-* its mirror image. Each trips a mirror stage at about 0.3 v, about 100 us after the largest error
-* (6 pf x 0.3 v / 19 na), and a weak diode clamps it about 0.13 v above the trip point, so that it
-* lets go within about 0.2 ms once the duty is back.
-xch VH VSS cap_cmim w=63u l=63u ; 6 pf: 21 mv of ripple at 80 khz, >= 100 us to the trip point
+* its mirror image. Each trips a mirror stage at 0.1 to 0.3 v over the corners, so that the largest
+* error takes at least 100 us (6 pf x 0.1 v / 5.7 na), and a weak diode clamps it about 0.13 v above
+* the trip point, so that it lets go soon after the duty is back.
+xch VH VSS cap_cmim w=63u l=63u ; 6 pf: 6 mv of ripple at 80 khz
 xcl VL VSS cap_cmim w=63u l=63u
-xhu HUP PBIAS VDD VDD sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pmos unit, matched to xpd that feeds the sinks
+xhu HUP PBIAS VDD VDD sg13_lv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 6 na, matched to xpd that feeds the sinks
 xhu1 VH UB HUP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; steered, not switched, so the unit never leaves saturation
 xhu2 VSS UD HUP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhd HDC NDET VSS VSS sg13_lv_nmos w=5.5u l=40u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u ; the same eleven fingers as the ndet diode, 20 na
+xhd HDC NDET VSS VSS sg13_lv_nmos w=5.5u l=40u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u ; the same eleven fingers as the ndet diode, 6 na
 xhdc HDN NCAS HDC VSS sg13_lv_nmos w=5.5u l=4u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u ; cascode, so up and down match to a few %
 xhd1 VH LD HDN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhd2 VDD LB HDN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlu LUP PBIAS VDD VDD sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror image for vl
+xlu LUP PBIAS VDD VDD sg13_lv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; mirror image for vl
 xlu1 VL LB LUP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlu2 VSS LD LUP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xld LDC NDET VSS VSS sg13_lv_nmos w=5.5u l=40u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u
 xldc LDN NCAS LDC VSS sg13_lv_nmos w=5.5u l=4u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u
 xld1 VL UD LDN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xld2 VDD UB LDN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* constant discharge, half an ndet finger (two in series), 0.9 na = 4.5 % of the pump
-xhk1 VH NDET HK VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.095p ps=1.68u pd=0.88u ; long, so its current holds down to 0.1 v
+* constant discharge
+xhk1 VH NDET HK VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.095p ps=1.68u pd=0.88u ; half an ndet finger, 4.5 % of the pump; long, so its current holds down to 0.1 v
 xhk2 HK NDET VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.095p ad=0.17p ps=0.88u pd=1.68u
 xlk1 VL NDET LK VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.095p ps=1.68u pd=0.88u
 xlk2 LK NDET VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.095p ad=0.17p ps=0.88u pd=1.68u
 * trip stages, each an nmos on the detector mirrored by a pmos pair against an nmos unit sink, so
 * that the output rests at vss, pulled there by the sink (and by gmin), and rises once the nmos
-* carries more than the 20 na unit, at about 0.3 v on the detector. One ndet finger keeps 1.8 na in
-* the pmos diode, so that no node of the stage rests at zero current.
-xth0 THD NDET VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one ndet finger, 1.8 na standing
+* carries more than the 20 na unit. One ndet finger keeps 0.55 na in the pmos diode, so that no
+* node of the stage rests at zero current.
+xth0 THD NDET VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one ndet finger standing
 xth1 THD VH VSS VSS sg13_lv_nmos w=2u l=4u as=0.38p ad=0.38p ps=4.38u pd=4.38u ; w/l = 0.5, 40 times the clamp
 xth2 THD THD VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode
 xth3 THS THD VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 copy
@@ -127,11 +150,11 @@ xtl5 TLB TLS VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.
 xtl6 TLB TLS VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtl7 TM TLB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtl8 TM TLB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* clamps, one 0.5u x 40u diode each: 1/40 of the trip device at the same gate voltage, so it takes
-* 0.5 na at the trip point and the whole 19 na about 0.13 v above it. A single device, because the
-* inner nodes of a stack of off devices would rest at no defined voltage.
-xhc VH VH VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlc VL VL VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamps, one 0.15u x 40u diode each: 1/130 of the trip device at the same gate voltage, so it
+* takes 0.15 na at the trip point and the whole pump about 0.13 v above it. A single device,
+* because the inner nodes of a stack of off devices would rest at no defined voltage.
+xhc VH VH VSS VSS sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlc VL VL VSS VSS sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * steering logic, minimum devices
 * up raises capp and lowers capn, the same way as the integrator while cell 7 sits high
@@ -204,8 +227,34 @@ xgn3 GDN GDN VSS VSS sg13_lv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1
 xgn4 KN GDN VSS VSS sg13_lv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgnc KN VSS cap_cmim w=26u l=26u ; 1 pF puts the follower's pole below its mirror pole
 
+* edge rate
+* every control net carries 0.1 pf and every steered source 0.02 pf, so that an edge takes tens of
+* ns; with only gates and wire on them the edges of cell 7 and of the trip collapsed the time step
+* of the strip's transients
+xeub UB VSS cap_cmim w=8u l=8u
+xelb LB VSS cap_cmim w=8u l=8u
+xeud UD VSS cap_cmim w=8u l=8u
+xeld LD VSS cap_cmim w=8u l=8u
+xetp TP VSS cap_cmim w=8u l=8u
+xetm TM VSS cap_cmim w=8u l=8u
+xeenb ENB VSS cap_cmim w=8u l=8u
+xeup UP VSS cap_cmim w=8u l=8u
+xedown DOWN VSS cap_cmim w=8u l=8u
+xeupb UPB VSS cap_cmim w=8u l=8u
+xedownb DOWNB VSS cap_cmim w=8u l=8u
+xeguard GUARD VSS cap_cmim w=8u l=8u
+xegatep GATEP VSS cap_cmim w=8u l=8u
+xegaten GATEN VSS cap_cmim w=8u l=8u
+xehup HUP VSS cap_cmim w=3.65u l=3.65u
+xehdn HDN VSS cap_cmim w=3.65u l=3.65u
+xelup LUP VSS cap_cmim w=3.65u l=3.65u
+xeldn LDN VSS cap_cmim w=3.65u l=3.65u
+xesourcep SOURCEP VSS cap_cmim w=3.65u l=3.65u
+xesinkp SINKP VSS cap_cmim w=3.65u l=3.65u
+xesourcen SOURCEN VSS cap_cmim w=3.65u l=3.65u
+xesinkn SINKN VSS cap_cmim w=3.65u l=3.65u
+
 * wire
-* logic nets run across the block; with only their gates as load the edges stalled the time step
 cwu U VSS 10f
 cwl L VSS 10f
 cwub UB VSS 10f
@@ -234,4 +283,5 @@ cwfp FP VSS 5f
 cwfn FN VSS 5f
 cwkp KP VSS 5f
 cwkn KN VSS 5f
+cwarmb ARMB VSS 5f
 .ends

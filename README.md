@@ -2,7 +2,7 @@
 
 Caylog is a DC-coupled limiting amplifier with a successive-detection logarithmic RSSI and DC-offset cancellation, for the baseband or low IF of a 902–928 MHz telemetry receiver. It is built in IHP SG13G2 from sg13_lv MOS devices, rppd resistors and cap_cmim capacitors, and is simulated in ngspice from 1.08 V to 1.32 V and from −40 °C to 105 °C. A differencing stage and seven gain cells give about 96 dB of gain. Ten full-wave rectifiers, 12 dB apart, sum their currents into one load, so the RSSI follows the logarithm of the input amplitude. A comparator and a kit inverter give a CMOS bit stream at OUT. The MODE pin cuts every tail current by four and raises every load by four, so the gain holds while the bandwidth and power drop for zero-IF 4-FSK (mode 0).
 
-The offset loop averages cell 7 in a low-gm OTA on 2 × 100 pF of cap_cmim (gm_I about 0.6 nS in mode 0 and four times that in mode 1). The OTA's pair has no tail, so its current grows with the input up to about seven times its quiescent value, and a 1:256 divider of short series-parallel units feeds the caps. A folded output stage copies the caps' difference onto the correction gates of the differencing stage at VREF ± the correction, whatever the caps' common mode, and holds that common mode at about 0.2 V + 4·U_T with a loop of its own. After power-up a charge current, gated by a power-up timer, lifts the caps while their common mode sits below its threshold. The fast path for acquisition (`spice/fastpath.spice`) is not instantiated, because it broke the strip's operating point (`doc/failures.rst`).
+The offset loop averages cell 7 in a low-gm OTA on 2 × 100 pF of cap_cmim (gm_I about 0.6 nS in mode 0 and four times that in mode 1). The OTA's pair has no tail, so its current grows with the input up to about seven times its quiescent value, and a 1:256 divider of short series-parallel units feeds the caps. A folded output stage copies the caps' difference onto the correction gates of the differencing stage at VREF ± the correction, whatever the caps' common mode, and holds that common mode at about 0.2 V + 4·U_T with a loop of its own. After power-up a charge current, gated by a power-up timer, lifts the caps while their common mode sits below its threshold. The fast path for acquisition (`spice/fastpath.spice`) is not instantiated: its designs broke the strip's operating point or, in the last one, made the acquisition transients too slow to run (`doc/failures.rst`).
 
 ## Block diagram
 
