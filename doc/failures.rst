@@ -92,4 +92,9 @@ With the second design active, the acquisition transients at typ also stopped af
 Operating point of the RSSI and FSK benches
 -------------------------------------------
 
-The whole run on the second cut (signoff run, schematic) lost the operating point of rssi_m0 at slow and of fsk at typ to ngspice's transient fallback, while the same strip converged in the other benches and in scratch op runs with plain sources at every corner. With ngspice's gmin steps printed, the rssi_m0 deck at slow stalled at a shunt of 5.75e-11 S. Operating points with shunts of 7e-11, 5e-11 and 3e-11 S differ mainly at the inner nodes of the OTA's source stacks (0.31 V to 0.95 V), whose conductance at picoamperes is of the same order as the shunt, while the caps sit near 0.01 V. Which deck stalls there depends on details that do not change the circuit, such as a behavioural source at the input or a second strip. Gmin steps of two (rssi_m0, every corner) and of four (fsk, which runs at typ only) reach the operating point in these decks, found by trying factors from 1.5 to 5 on each, and each deck sets its own factor. The fsk deck also needed first-order gear, as the tone and duty benches do, because its transient then stopped with "timestep too small" at INPI.
+The whole run on the second cut (signoff run, schematic) lost the operating point of rssi_m0 at slow and of fsk at typ to ngspice's transient fallback, while the same strip converged in the other benches and in scratch op runs with plain sources at every corner. With ngspice's gmin steps printed, the rssi_m0 deck at slow stalled at a shunt of 5.75e-11 S. Operating points with shunts of 7e-11, 5e-11 and 3e-11 S differ mainly at the inner nodes of the OTA's source stacks (0.31 V to 0.95 V), whose conductance at picoamperes is of the same order as the shunt, while the caps sit near 0.01 V. Which deck stalls there depends on details that do not change the circuit, such as a behavioural source at the input or a second strip. Gmin steps of two (rssi_m0, every corner) and of four (fsk, which runs at typ only) reach the operating point in these decks, found by trying factors from 1.5 to 5 on each, and each deck sets its own factor. The fsk deck also needed first-order gear, as the tone and duty benches do, because its transient then stopped with "timestep too small" at INPI. The same stall remains in two recorded runs outside CI. The tone deck loses its operating point at the ss_bcs crossing, with gmin steps of three and of two. A DC sweep of the input offset at slow_cold fell back to gmin stepping or the transient op at almost every point, so the offset-range run now finds one operating point for each offset and counts a point that ends at the homotopy's rest state as undecided (9 of 20 points, doc/recorded_runs.rst).
+
+Acquisition bench run time
+--------------------------
+
+In the first whole run the MODE-edge acquisition deck did not finish within its 10 minutes at typ and slow, because the 2.1 ms record after a rise to mode 1 is a long mode 1 transient. A scratch run of the deck at typ took 12 minutes and settled 0.24 ms after the edge. The record is now 1.2 ms, which still reads a settling time of up to 1.1 ms, and the bench's limit is 20 minutes.

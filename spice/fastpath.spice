@@ -1,7 +1,8 @@
 * caylog fast path of the offset loop, not instantiated in the strip.
 * A slew-only current of about 20 na into each integrator cap (up raises capp and lowers capn while
 * cell 7 sits high, down the other way), signed cycle by cycle by two dead-zone comparators on cell
-* 7 and enabled only while one of two duty detectors sees a duty error beyond about 3.5 %. It adds
+* 7 and enabled while one of two duty detectors sees a duty error beyond about 3.5 % (the sizes'
+* figure, not shown by any run). It adds
 * no small-signal gm to the loop. Nothing switches on the caps: the devices on them are off at zero
 * gate drive with a guard holding their far nodes at the cap voltage. At rest (no tone, or a
 * limiting tone at 50 % duty) every control node sits at a rail with the path off, and the arm
