@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac cascade noise rssi_m0 rssi_m1 supply tone fsk duty loop startup
 MAIN := tone fsk rssi_m0 rssi_m1
 
-.PHONY: all sim test unit signoff pending stimulus lock $(BENCHES) recorded crossings offset_range error_current forced_cm
+.PHONY: all sim test unit signoff pending stimulus lock layout layout-png $(BENCHES) recorded crossings offset_range error_current forced_cm
 
 all: sim
 
@@ -27,10 +27,19 @@ stimulus:
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+# drawn core, built from its script and never committed
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(PYTHON) layout/core.py $@
+
+layout-png: build/gds/core.gds
+	$(PYTHON) layout/core.py $< --png doc/core.png
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -1,5 +1,13 @@
 caylog seven-cell cascade bandwidth in place, mode 1
 .include spice/caylog.spice
+* the strip around the core, for signoff/core.toml, where only the core is a listed cell
+.include spice/bias.spice
+.include spice/diffstage.spice
+.include spice/rectifier.spice
+.include spice/integrator.spice
+.include spice/outstage.spice
+.include spice/rssibuf.spice
+.include spice/comparator.spice
 
 vdd vdd 0 {vdd}
 vmode mode 0 {vdd}

@@ -18,8 +18,4 @@ xrect6 VDD VSS C5P C5N RSUM VBF MODE MODEB rectifier
 xrect7 VDD VSS C6P C6N RSUM VBF MODE MODEB rectifier
 xrect8 VDD VSS OUTP OUTN RSUM VBF MODE MODEB rectifier
 
-* wire
-cwsum RSUM VSS 60f
-cwbn VBN VSS 40f
-cwbf VBF VSS 40f
 .ends

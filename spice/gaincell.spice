@@ -22,8 +22,4 @@ xt3 TAIL VBNSW VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd
 xsb VBN MODE VBNSW VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsg VBNSW MODEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire
-cwop OUTP VSS 8f
-cwon OUTN VSS 8f
-cwt TAIL VSS 4f
 .ends

@@ -27,7 +27,4 @@ xpc SMALL BIG VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=
 xpd SMALL SMALL VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xpo RSUM SMALL VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* wire
-cw1 BIG VSS 2f
-cw2 SMALL VSS 3f
 .ends
