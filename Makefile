@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac cascade noise rssi_m0 rssi_m1 supply tone fsk duty loop startup
 MAIN := tone fsk rssi_m0 rssi_m1
 
-.PHONY: all sim test unit signoff pending stimulus lock layout layout-png $(BENCHES) recorded crossings offset_range error_current forced_cm
+.PHONY: all sim test unit signoff pending stimulus lock layout layout-png $(BENCHES) recorded crossings offset_range error_current forced_cm extracted
 
 all: sim
 
@@ -52,6 +52,8 @@ pending:
 RECORDED := runs/recorded.toml
 CROSSINGS := ff_hot_low,ss_bcs,ff_wcs
 CROSSING_BENCHES := startup ac cascade loop tone rssi_m0
+EXTRACTED := runs/extracted.toml
+EXTRACTED_BENCHES := ac cascade noise rssi_m0 rssi_m1 duty supply tone fsk startup loop
 
 recorded: forced_cm offset_range error_current crossings
 
@@ -73,3 +75,8 @@ crossings:
 
 # everything that CI runs
 test: unit signoff pending
+
+# the strip's benches on the extracted core, outside CI (doc/recorded_runs.rst)
+extracted: layout
+	@mkdir -p build/runs
+	$(SIGNOFF) sim $(EXTRACTED) $(EXTRACTED_BENCHES) --corner typ,slow,fast,slow_cold --out build/runs/extracted | tee build/runs/extracted.log

@@ -18,7 +18,7 @@ crssi rssi 0 2p
 foreach ramp 1u 1m
   alterparam ramp=$ramp
   reset
-  save @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcell1.xt0.nsg13_lv_nmos[ids]
+  save @n.xdut.xbias.xm1.nsg13_lv_nmos[ids] @n.xdut.xdiff.xts0.nsg13_lv_nmos[ids]
   if $ramp = 1u
     tran 20n 101u 0 0.2u
     let ramp_end = 1u
@@ -28,7 +28,7 @@ foreach ramp 1u 1m
   end
   let n = length(time)
   let core = @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
-  let tail = @n.xdut.xcore.xcell1.xt0.nsg13_lv_nmos[ids]
+  let tail = @n.xdut.xdiff.xts0.nsg13_lv_nmos[ids]
   let core_end = mean(core[n-10,n-1])
   let tail_end = mean(tail[n-10,n-1])
   * last time either current lies outside 2 % of its final value

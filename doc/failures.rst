@@ -98,3 +98,19 @@ Acquisition bench run time
 --------------------------
 
 In the first whole run the MODE-edge acquisition deck did not finish within its 10 minutes at typ and slow, because the 2.1 ms record after a rise to mode 1 is a long mode 1 transient. A scratch run of the deck at typ took 12 minutes and settled 0.24 ms after the edge. The record is now 1.2 ms, which still reads a settling time of up to 1.1 ms, and the bench's limit is 20 minutes.
+
+Drawing the core
+----------------
+
+A scratch cell drawn first to try the flow put rppd devices at a 1.8 µm pitch, which broke the SalBlock space (Sal.b, 0.42 µm), so the core's resistors sit at a 1.9 µm pitch. The first GDS of ``layout/core.py`` matched the schematic in LVS, and the kit's DRC deck found four kinds of error, each mended in the script. The ntap1 cells sat at one end of their n-well, and their buried layer, merged with the one that the deck derives from a wide n-well, left notches under 1 µm (NBL.a), so each tap now sits at mid-height with the well carried 1.3 µm past it. The pSD of neighbouring PMOS devices was 0.30 µm apart (pSD.b), so each PMOS row has one pSD over all its devices. The first cell's input jog ended in a bare via pad, and it and the two spines with a single strap fell under the minimum Metal2 and Metal3 areas, and the spines' pin boxes overlapped their ends (Pin.f_M3).
+
+In that first cut the two sides of every cell output ran on adjacent tracks and adjacent Metal3 verticals, with 22 fF of wiring between them, and the extracted cascade gave 32.1 MHz at typ (cascade, extracted) against 45.0 MHz on the schematic. A free track and a free Metal3 slot between the two sides cut the coupling to 5.8 fF, and the cascade to 35.7 MHz at typ.
+
+Transients on the extracted core
+--------------------------------
+
+The first whole run on the extracted core (signoff run, the pair drawn as halves of four 5 µm fingers) lost several transients to "timestep too small", always at an input zero crossing: tone at fast (9.94 µs), duty at two of the 20 seeds, fsk at typ and acquire_mode at typ, while rssi_m0 and rssi_m1 ran past their time limits. The strip on the extracted core ran about 2.5 times slower than on the schematic (a 3 µs scratch run of the rssi_m1 deck took 50 s against 20 s), from the 651 extracted devices against 224 and the 1,491 coupling capacitors. Scratch runs of the tone deck at fast on mixed netlists found the cause in the cells' input pairs. The extracted rectifiers with schematic cells ran through, the extracted cells failed, and within the cells only the extracted pair failed while the extracted tail and switch rows ran through. Removing every extracted capacitor, turning the layout parameter back on, swapping the fingers' sources and drains, a shunt on every node and more Newton iterations (itl4 of 40 and 100) each moved the failure or left it in place. A pair of two 20 µm fingers a device, instead of eight of 5 µm, ran the tone deck at fast, duty at seed 7 and fsk at typ through, so each half of the pair is now one 20 µm finger, and the 12 µm rectifier tail units and the 32 µm mirror device were given fewer fingers too. The core now extracts to 497 devices, and the 3 µs rssi_m1 run takes 29 s against 15 s on the schematic.
+
+The second whole run on the extracted core, with the pair of 20 µm fingers, ran tone at every corner, fsk (0 symbol errors) and the 20 duty seeds, but it still lost rssi_m0 at slow_cold (at 12.3 µs) and the 1 ms supply ramp of the startup bench at slow_cold (at 527 µs) to "timestep too small", and seed 8 of duty reached its operating point only through the transient fallback. It also showed a design failure. On the extracted core rssi_m1 misses its limit at every corner (2.20 to 3.50 dB against 1.5 dB, slope 4.6 to 5.0 mV/dB against 3.4 to 4.1 mV/dB on the schematic), because each cell output carries about 50 fF of wiring against the 8 fF that the schematic estimated, which lowers the cells' gain at 5 MHz and with it the spacing of the rectifier ladder. The wider drains of the single-finger pair also cut the extracted cascade from 35.7 to 30.4 MHz at typ. The strip's benches in CI therefore stay on the core's schematic, ``make extracted`` runs them on the extracted core, and the results of both runs are in doc/recorded_runs.rst. The cell outputs must be made lighter, or the cells' bandwidth raised, before the strip can be signed off on the drawn core.
+
+The same run also showed that the rssi_m0 deck's gmin steps of two no longer reach the operating point at slow on the extracted core, while the default steps of three reach it there at all four corners (scratch op runs). The deck keeps its steps of two, which the schematic core needs. The startup bench read a tail unit of cell 1 by its device name, which the extracted core does not keep, so it now reads the differencing stage's first tail unit.

@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-These runs sit outside CI. Each is a make target that runs ``signoff sim`` on ``runs/recorded.toml``, which includes the strip's configuration and adds the crossing corners and the run decks in ``runs/``. Every figure below comes from the schematic netlist.
+These runs sit outside CI. Each is a make target that runs ``signoff sim`` on ``runs/recorded.toml``, which includes the strip's configuration and adds the crossing corners and the run decks in ``runs/``. Every figure below comes from the schematic netlist, except in the last section, which runs the strip on the extracted core (``runs/extracted.toml``).
 
 Forced common mode of the caps
 ------------------------------
@@ -198,3 +198,98 @@ Crossing runs
      - 2.50
 
 At ss_bcs the tone bench's operating point fell back to ngspice's transient op and left the loop unsettled, so the bench printed its failing figure and function_corners is not judged there. A rerun with gmin steps of two failed the same way. The case is listed in ``signoff/pending`` (crossing_ss_bcs). The RSSI slope at the crossings is 4.37 mV/dB (ff_hot_low), 3.44 mV/dB (ss_bcs) and 3.36 mV/dB (ff_wcs) in mode 0.
+
+Strip on the extracted core
+---------------------------
+
+``make extracted`` runs the strip's benches at the four corners on ``runs/extracted.toml``, which gives the core its layout key, so that every bench simulates the core's extracted netlist (Magic, capacitance only) with the other blocks on their schematics. The table comes from a whole ``signoff run`` of that configuration on the final drawing of the core (commit NEXT), stopped during the acquisition benches, with one difference from the committed decks: rssi_m0 ran with gmin steps of three. The schematic column gives the range of the whole run of c74a483.
+
+.. list-table:: Strip rows on the extracted core (signoff run, extracted core)
+   :header-rows: 1
+
+   * - row (bench), unit
+     - limit
+     - typ
+     - slow
+     - fast
+     - slow_cold
+     - schematic, four corners
+   * - gain_m0 (ac), dB
+     - ≥ 70
+     - 100.0
+     - 93.1
+     - 108.0
+     - 102.7
+     - 91.7 to 106.6
+   * - gain_m1 (ac), dB
+     - ≥ 70
+     - 97.1
+     - 91.0
+     - 103.5
+     - 100.3
+     - 89.1 to 101.5
+   * - hp_corner_m0 (ac), kHz
+     - ≤ 20
+     - 5.25
+     - 2.06
+     - 18.49
+     - 5.54
+     - 1.74 to 15.54
+   * - cascade_bw_m1 (cascade), MHz
+     - ≥ 15
+     - 30.4
+     - 29.2
+     - 31.4
+     - 25.1
+     - 37.4 to 45.5
+   * - noise_m1 (noise), nV/√Hz
+     - ≤ 8
+     - 6.55
+     - 7.21
+     - 6.06
+     - 5.59
+     - 5.59 to 7.22
+   * - rssi_m0 (rssi_m0), dB
+     - ≤ 1.5
+     - 0.29
+     - 0.29
+     - 0.23
+     - stopped
+     - 0.28 to 0.46
+   * - rssi_m1 (rssi_m1), dB
+     - ≤ 1.5
+     - 2.53
+     - 2.20
+     - 2.86
+     - 3.50
+     - 0.41 to 0.51
+   * - RSSI slope, mode 1 (rssi_m1), mV/dB
+     -
+     - 4.80
+     - 5.03
+     - 4.58
+     - 4.56
+     - 3.36 to 4.07
+   * - function_corners (tone), %
+     - ≤ 1
+     - 0.0029
+     - 0.0017
+     - 0.0029
+     - 0.0076
+     - 0.0026 to 0.0058
+   * - loop_stability (loop), deg
+     - ≥ 60
+     - 85.9
+     - 88.2
+     - 78.6
+     - 85.5
+     - 80.4 to 88.5
+   * - bias_startup (startup), µs
+     - ≤ 50
+     - 2.89
+     - 3.75
+     - 2.23
+     - 4.11, 1 µs ramp only
+     - 1.85 to 4.11
+
+At typ the 20 duty seeds gave 47.01 to 51.47 % (seed 8 from a transient-fallback operating point), fsk gave 0 symbol errors, and the supply current was 1.008 mA in mode 1 and 0.281 mA in mode 0. Two transients stopped with "timestep too small" at slow_cold: rssi_m0 at 12.3 µs and the 1 ms supply ramp of the startup bench at 527 µs. rssi_m1 misses its limit at every corner, which doc/failures.rst explains, and the mode 0 loop corner at fast moves from 15.5 kHz to 18.5 kHz against its 20 kHz limit. An earlier whole run, with the input pair drawn as halves of four 5 µm fingers, lost tone at fast, two duty seeds, fsk and acquire_mode to the same time-step collapse and ran rssi_m0 and rssi_m1 past their time limits. The core's own row on the extracted core is in doc/layout.rst.

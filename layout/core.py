@@ -240,12 +240,12 @@ def gain_rows(canvas):
     loads.join_bottom(a, d, short, "Metal2")
     loads.channel(["VDD", "LOADP", "LOADN", "OUTP", None, "OUTN"], spanning=["VDD"])
 
-    # input pair abba, each half 20u in 4 fingers
+    # input pair abba, each half one 20u finger
     pair = Row(canvas)
-    pair.dummy("nmos", 5, 0.3, "VSS")
+    pair.dummy("nmos", 20, 0.3, "VSS")
     for gate, drain in [("INP", "OUTN"), ("INN", "OUTP"), ("INN", "OUTP"), ("INP", "OUTN")]:
-        pair.mos("nmos", 20, 0.3, 4, gate, ["TAIL", drain])
-    pair.dummy("nmos", 5, 0.3, "VSS")
+        pair.mos("nmos", 20, 0.3, 1, gate, ["TAIL", drain])
+    pair.dummy("nmos", 20, 0.3, "VSS")
     pair.tap("ptap1", "VSS")
     pair.channel(["OUTP", None, "OUTN", "TAIL", "INP", None, "INN", "VSS"], spanning=["VSS"])
 
@@ -280,22 +280,22 @@ def rectifier_rows(canvas):
 
     # stacked tails, upper devices then lower devices
     upper = Row(canvas, True)
-    upper.dummy("nmos", 4, 1, "VSS")
-    upper.mos("nmos", 12, 1, 3, "VBFS", ["STACKAS", "TAILA"])
+    upper.dummy("nmos", 12, 1, "VSS")
+    upper.mos("nmos", 12, 1, 1, "VBFS", ["STACKAS", "TAILA"])
     upper.mos("nmos", 4, 1, 1, "VBF", ["STACKA", "TAILA"])
     upper.mos("nmos", 4, 1, 1, "VBF", ["STACKB", "TAILB"])
-    upper.mos("nmos", 12, 1, 3, "VBFS", ["STACKBS", "TAILB"])
-    upper.dummy("nmos", 4, 1, "VSS")
+    upper.mos("nmos", 12, 1, 1, "VBFS", ["STACKBS", "TAILB"])
+    upper.dummy("nmos", 12, 1, "VSS")
     upper.tap("ptap1", "VSS")
     upper.channel(["TAILA", "TAILB", "STACKA", "STACKB", "STACKAS", "STACKBS", "VBF", "VBFS", "VSS"],
                   spanning=["VBF", "VSS"])
     lower = Row(canvas, True)
-    lower.dummy("nmos", 4, 1, "VSS")
-    lower.mos("nmos", 12, 1, 3, "VBFS", ["VSS", "STACKAS"])
+    lower.dummy("nmos", 12, 1, "VSS")
+    lower.mos("nmos", 12, 1, 1, "VBFS", ["VSS", "STACKAS"])
     lower.mos("nmos", 4, 1, 1, "VBF", ["VSS", "STACKA"])
     lower.mos("nmos", 4, 1, 1, "VBF", ["VSS", "STACKB"])
-    lower.mos("nmos", 12, 1, 3, "VBFS", ["VSS", "STACKBS"])
-    lower.dummy("nmos", 4, 1, "VSS")
+    lower.mos("nmos", 12, 1, 1, "VBFS", ["VSS", "STACKBS"])
+    lower.dummy("nmos", 12, 1, "VSS")
     lower.mos("nmos", 0.5, 0.13, 1, "MODE", ["VBFS", "VBF"])
     lower.mos("nmos", 0.5, 0.13, 1, "MODEB", ["VSS", "VBFS"])
     lower.tap("ptap1", "VSS")
@@ -305,7 +305,7 @@ def rectifier_rows(canvas):
     mirrors = Row(canvas, True)
     mirrors.dummy("pmos", 8, 1, "VDD")
     mirrors.mos("pmos", 8, 1, 1, "BIG", ["VDD", "SMALL"])
-    mirrors.mos("pmos", 32, 1, 4, "BIG", ["VDD", "BIG"])
+    mirrors.mos("pmos", 32, 1, 2, "BIG", ["VDD", "BIG"])
     mirrors.mos("pmos", 8, 1, 1, "SMALL", ["VDD", "SMALL"])
     mirrors.mos("pmos", 8, 1, 1, "SMALL", ["VDD", "RSUM"])
     mirrors.dummy("pmos", 8, 1, "VDD")

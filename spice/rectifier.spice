@@ -1,4 +1,7 @@
 .subckt rectifier VDD VSS INP INN RSUM VBF MODE MODEB
+* no wire loads in this block, because the drawn core must match it, and the inner nodes
+* of ra, r0 and r1 outside the core each carry more than 100 fF of mirror gates
+
 * unbalanced pairs, 4:1 in unit fingers
 xm1 BIG INP TAILA VSS sg13_lv_nmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 xm2 SMALL INN TAILA VSS sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

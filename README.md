@@ -12,7 +12,7 @@ The offset loop averages cell 7 in a low-gm OTA on 2 × 100 pF of cap_cmim (gm_I
            |    |             |      |            |                   |      +--> [integrator] --+
            |    +-------------|------|------------|-------------------|------- CORP/CORN -------+
            |                  |      |            |                   |
-   [4:1]->[RA] [R0]          [R1]   [R2]         [R3]     ...        [R8]     rectifiers (R2..R8 are in the core)
+   [4:1]->[RA] [R0]          [R1]   [R2]         [R3]     ...        [R8]     rectifiers (cells 1..7 and R2..R8: the drawn core)
            +----+-------------+------+------------+-------------------+--> RSUM --> [rssibuf] --> RSSI (2 pF)
 
  [bias]: constant-gm core with start-up; VBN (tails), VBF (temperature-flat, rectifiers), VREF
@@ -27,7 +27,7 @@ The offset loop averages cell 7 in a low-gm OTA on 2 × 100 pF of cap_cmim (gm_I
 | OUT | output | CMOS bit stream from an sg13g2_inv_1 |
 | RSSI | output | source follower into 2 pF |
 
-Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/caylog.spice` is the top level. The benches in `benches/` are plain ngspice decks, and `caylog/` holds the measurement code that turns their waveforms into figures.
+Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/caylog.spice` is the top level. The core (cells 1 to 7 with rectifiers R2 to R8) is the one drawn block. `layout/core.py` draws it with klayout.db and the kit's PCells, and `signoff/core.toml` signs it off with DRC, LVS and its extracted netlist (`doc/layout.rst`). Every other block is simulated from its schematic, and so, for now, is the core in the strip's own benches (`signoff/pending`, core_extracted). The benches in `benches/` are plain ngspice decks, and `caylog/` holds the measurement code that turns their waveforms into figures.
 
 ## Results
 
@@ -38,7 +38,8 @@ All figures come from one `signoff run signoff/caylog.toml` of commit c74a483 on
 | gain_m0 (dB, 200 kHz) | ac | ≥ 70 | 98.6 | 91.7 | 106.6 | 101.1 | met |
 | gain_m1 (dB, 2 MHz) | ac | ≥ 70 | 95.2 | 89.1 | 101.5 | 98.3 | met |
 | hp_corner_m0 (kHz) | ac | ≤ 20 | 4.42 | 1.74 | 15.54 | 4.54 | met |
-| cascade_bw_m1 (MHz) | cascade | ≥ 15, extracted | 45.0 | 43.8 | 45.5 | 37.4 | met on the schematic, extraction pending |
+| cascade_bw_m1 (MHz) | cascade | ≥ 15, extracted | 45.0 | 43.8 | 45.5 | 37.4 | met on the schematic |
+| core_bw_m1, extracted core (MHz) | cascade, signoff/core.toml | ≥ 15 | 30.4 | 29.2 | 31.4 | 25.1 | met |
 | noise_m1 (nV/√Hz, 1 MHz) | noise | ≤ 8 | 6.55 | 7.22 | 6.06 | 5.59 | met |
 | rssi_m0 (dB) | rssi_m0 | ≤ 1.5 | 0.46 | 0.42 | 0.28 | 0.33 | met |
 | rssi_m1 (dB) | rssi_m1 | ≤ 1.5 | 0.46 | 0.41 | 0.51 | 0.49 | met |
@@ -64,10 +65,10 @@ The acquisition rows are the project's own, on a 1 mV tone at 80 kHz in mode 0, 
 The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
-python3 -m pip install numpy pytest
+python3 -m pip install numpy pytest klayout
 make test
 ```
 
-`make test` runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make sim` runs the tone, fsk and RSSI benches at typ and prints a table of their figures, and `make BENCH` (for example `make duty CORNER=slow`) runs one bench at one corner.
+`make test` runs the unit tests, builds the core's GDS (`make layout`, from `layout/core.py` into `build/gds/core.gds`), then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make layout-png` renders `doc/core.png` from the GDS. `make sim` runs the tone, fsk and RSSI benches at typ and prints a table of their figures, and `make BENCH` (for example `make duty CORNER=slow`) runs one bench at one corner.
 
-`make recorded` runs the runs kept outside CI, one by one as `make forced_cm`, `make offset_range`, `make error_current` and `make crossings`, on `runs/recorded.toml`, which adds the crossing corners to the strip's configuration. Their results, failures included, are in `doc/recorded_runs.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and every design failure met on the way, with its cause and fix, is in `doc/failures.rst`.
+`make recorded` runs the runs kept outside CI, one by one as `make forced_cm`, `make offset_range`, `make error_current` and `make crossings`, on `runs/recorded.toml`, which adds the crossing corners to the strip's configuration. `make extracted` runs the strip's benches on the extracted core (`runs/extracted.toml`). Their results, failures included, are in `doc/recorded_runs.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and every design failure met on the way, with its cause and fix, is in `doc/failures.rst`.
