@@ -150,6 +150,14 @@ class Row:
         x = self.resistor(l, net)
         self.box("Metal1", x + 0.35, -l - 0.3, x + 0.65, 0.3)
 
+    def resistor_quad(self, l, tops):
+        """two resistors in abba halves joined at their lower heads, a dummy at each end"""
+        self.resistor_dummy(l, "VDD")
+        a, b, c, d = (self.resistor(l, top) for top in tops)
+        self.resistor_dummy(l, "VDD")
+        self.join_bottom(b, c, l, "Metal1")
+        self.join_bottom(a, d, l, "Metal2")
+
     def join_bottom(self, a, b, l, layer):
         y1, y2 = -l - 0.43, -l - 0.13
         if layer == "Metal1":
@@ -222,22 +230,8 @@ def gain_rows(canvas):
     # loads as u-turns of two halves, tops in one line
     loads = Row(canvas)
     long, short = 36.0, 13.5
-    loads.resistor_dummy(long, "VDD")
-    a = loads.resistor(long, "VDD")
-    b = loads.resistor(long, "VDD")
-    c = loads.resistor(long, "LOADN")
-    d = loads.resistor(long, "LOADP")
-    loads.resistor_dummy(long, "VDD")
-    loads.join_bottom(b, c, long, "Metal1")
-    loads.join_bottom(a, d, long, "Metal2")
-    loads.resistor_dummy(short, "VDD")
-    a = loads.resistor(short, "LOADP")
-    b = loads.resistor(short, "LOADN")
-    c = loads.resistor(short, "OUTN")
-    d = loads.resistor(short, "OUTP")
-    loads.resistor_dummy(short, "VDD")
-    loads.join_bottom(b, c, short, "Metal1")
-    loads.join_bottom(a, d, short, "Metal2")
+    loads.resistor_quad(long, ["VDD", "VDD", "LOADN", "LOADP"])
+    loads.resistor_quad(short, ["LOADP", "LOADN", "OUTN", "OUTP"])
     loads.channel(["VDD", "LOADP", "LOADN", "OUTP", None, "OUTN"], spanning=["VDD"])
 
     # input pair abba, each half one 20u finger
@@ -279,26 +273,22 @@ def rectifier_rows(canvas):
         quad.append(row)
 
     # stacked tails, upper devices then lower devices
-    upper = Row(canvas, True)
-    upper.dummy("nmos", 12, 1, "VSS")
-    upper.mos("nmos", 12, 1, 1, "VBFS", ["STACKAS", "TAILA"])
-    upper.mos("nmos", 4, 1, 1, "VBF", ["STACKA", "TAILA"])
-    upper.mos("nmos", 4, 1, 1, "VBF", ["STACKB", "TAILB"])
-    upper.mos("nmos", 12, 1, 1, "VBFS", ["STACKBS", "TAILB"])
-    upper.dummy("nmos", 12, 1, "VSS")
-    upper.tap("ptap1", "VSS")
-    upper.channel(["TAILA", "TAILB", "STACKA", "STACKB", "STACKAS", "STACKBS", "VBF", "VBFS", "VSS"],
-                  spanning=["VBF", "VSS"])
-    lower = Row(canvas, True)
-    lower.dummy("nmos", 12, 1, "VSS")
-    lower.mos("nmos", 12, 1, 1, "VBFS", ["VSS", "STACKAS"])
-    lower.mos("nmos", 4, 1, 1, "VBF", ["VSS", "STACKA"])
-    lower.mos("nmos", 4, 1, 1, "VBF", ["VSS", "STACKB"])
-    lower.mos("nmos", 12, 1, 1, "VBFS", ["VSS", "STACKBS"])
-    lower.dummy("nmos", 12, 1, "VSS")
+    stacks = [("VBFS", 12, "STACKAS", "TAILA"), ("VBF", 4, "STACKA", "TAILA"),
+              ("VBF", 4, "STACKB", "TAILB"), ("VBFS", 12, "STACKBS", "TAILB")]
+    upper, lower = Row(canvas, True), Row(canvas, True)
+    for row in (upper, lower):
+        row.dummy("nmos", 12, 1, "VSS")
+    for gate, width, stack, tail in stacks:
+        upper.mos("nmos", width, 1, 1, gate, [stack, tail])
+        lower.mos("nmos", width, 1, 1, gate, ["VSS", stack])
+    for row in (upper, lower):
+        row.dummy("nmos", 12, 1, "VSS")
     lower.mos("nmos", 0.5, 0.13, 1, "MODE", ["VBFS", "VBF"])
     lower.mos("nmos", 0.5, 0.13, 1, "MODEB", ["VSS", "VBFS"])
+    upper.tap("ptap1", "VSS")
     lower.tap("ptap1", "VSS")
+    upper.channel(["TAILA", "TAILB", "STACKA", "STACKB", "STACKAS", "STACKBS", "VBF", "VBFS", "VSS"],
+                  spanning=["VBF", "VSS"])
     lower.channel(["STACKA", "STACKB", "STACKAS", "STACKBS", "VBF", "VBFS", "VSS", "MODE", "MODEB"],
                   spanning=["VBF", "VSS", "MODE", "MODEB"])
 
