@@ -25,9 +25,8 @@ coutq outq 0 10f
 crssii rssii 0 2p
 crssiq rssiq 0 2p
 
-* first-order gear, as in the tone and duty benches. With two strips the operating point stalled
-* with gmin steps of three (doc/failures.rst), and steps of four reach it
-.options maxord=1 gminfactor=4
+* first-order gear, as in the tone and duty benches
+.options maxord=1
 .control
 save v(outi) v(outq) v(xstripi.c7p) v(xstripi.c7n) v(xstripi.vref) v(xstripi.corp) v(xstripi.corn) v(xstripq.c7p) v(xstripq.c7n) v(xstripq.vref) v(xstripq.corp) v(xstripq.corn)
 op

@@ -18,8 +18,9 @@ cout out 0 10f
 crssi rssi 0 2p
 
 * first-order gear, because second order stalled with "timestep too small" at inp near
-* random zero crossings of the input
-.options maxord=1
+* random zero crossings of the input. The operating point stalled at slow_cold in mode 1 with
+* gmin steps of three (doc/failures.rst), and steps of four reach it at every corner.
+.options maxord=1 gminfactor=4
 .control
 set wr_singlescale
 set wr_vecnames

@@ -99,6 +99,11 @@ Acquisition bench run time
 
 In the first whole run the MODE-edge acquisition deck did not finish within its 10 minutes at typ and slow, because the 2.1 ms record after a rise to mode 1 is a long mode 1 transient. A scratch run of the deck at typ took 12 minutes and settled 0.24 ms after the edge. The record is now 1.2 ms, which still reads a settling time of up to 1.1 ms, and the bench's limit is 20 minutes.
 
+Operating points after the core's wire loads were removed
+---------------------------------------------------------
+
+Once the core was drawn its estimated wire loads left its schematic, which moved the strip's operating points. In CI on commit dfa5d5b (schematic) the tone deck at slow_cold fell back to the transient op in mode 1, so function_corners gave no value there, and fsk reached its operating point only through the fallback. Scratch op runs of the two decks found that tone reaches both modes at slow_cold with gmin steps of four or five and not of two, 2.5 or three, and that fsk reaches its point with the default steps of three and not of two, four, five or six. Tone now sets steps of four, which reach both modes at all four corners, and fsk no longer sets its own factor.
+
 Drawing the core
 ----------------
 
