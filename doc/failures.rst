@@ -102,7 +102,7 @@ In the first whole run the MODE-edge acquisition deck did not finish within its 
 Operating points after the core's wire loads were removed
 ---------------------------------------------------------
 
-Once the core was drawn its estimated wire loads left its schematic, which moved the strip's operating points. In CI on commit dfa5d5b (schematic) the tone deck at slow_cold fell back to the transient op in mode 1, so function_corners gave no value there, and fsk reached its operating point only through the fallback. Scratch op runs of the two decks found that tone reaches both modes at slow_cold with gmin steps of four or five and not of two, 2.5 or three, and that fsk reaches its point with the default steps of three and not of two, four, five or six. Tone now sets steps of four, which reach both modes at all four corners, and fsk no longer sets its own factor.
+Once the core was drawn its estimated wire loads left its schematic, which moved the strip's operating points. In CI on commit dfa5d5b (schematic) the tone deck at slow_cold fell back to the transient op in mode 1, so function_corners gave no value there, and fsk reached its operating point only through the fallback. Scratch op runs of the two decks found that tone reaches both modes at slow_cold with gmin steps of four or five and not of two, 2.5 or three, and that fsk reaches its point with the default steps of three and not of two, four, five or six. Tone now sets steps of four, which reach both modes at all four corners, and fsk no longer sets its own factor. The CI run of c9dc1f2 then found every operating point except that of acquire_mode at slow_cold from mode 0 to 1, which fell back to the transient op. That row is pending, and no factor was tried for it.
 
 Drawing the core
 ----------------

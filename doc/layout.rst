@@ -65,7 +65,7 @@ All devices of a kind face the same way. The two sides of every cell output are 
 Figures
 -------
 
-The figures below come from ``signoff run signoff/core.toml`` on commit NEXT (DRC with the kit's KLayout deck, LVS by Magic and netgen, extraction with capacitance only).
+The figures below come from ``signoff run signoff/core.toml`` on commit dfa5d5b, in CI (DRC with the kit's KLayout deck, LVS by Magic and netgen, extraction with capacitance only).
 
 .. list-table::
    :header-rows: 1

@@ -202,7 +202,7 @@ At ss_bcs the tone bench's operating point fell back to ngspice's transient op a
 Strip on the extracted core
 ---------------------------
 
-``make extracted`` runs the strip's benches at the four corners on ``runs/extracted.toml``, which gives the core its layout key, so that every bench simulates the core's extracted netlist (Magic, capacitance only) with the other blocks on their schematics. The table comes from a whole ``signoff run`` of that configuration on the final drawing of the core (commit NEXT), stopped during the acquisition benches, with one difference from the committed decks: rssi_m0 ran with gmin steps of three. The schematic column gives the range of the whole run of c74a483.
+``make extracted`` runs the strip's benches at the four corners on ``runs/extracted.toml``, which gives the core its layout key, so that every bench simulates the core's extracted netlist (Magic, capacitance only) with the other blocks on their schematics. The table comes from a whole ``signoff run`` of that configuration with the drawing and the decks of commit dfa5d5b, stopped during the acquisition benches, except that rssi_m0 ran with gmin steps of three. The schematic column gives the range of the whole run of c74a483.
 
 .. list-table:: Strip rows on the extracted core (signoff run, extracted core)
    :header-rows: 1

@@ -31,34 +31,35 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/caylog.s
 
 ## Results
 
-All figures come from one `signoff run signoff/caylog.toml` of commit c74a483 on the schematic netlist (no block is drawn yet), one run of each bench at each corner (typ: tt, 1.2 V, 27 °C; slow: ss, 1.08 V, 105 °C; fast: ff, 1.32 V, −40 °C; slow_cold: ss, 1.08 V, −40 °C), and the 20 duty seeds at typ. Every bench ran one plain op, and no run fell back to ngspice's transient operating point. Every row that is not met at each corner stands in `signoff/pending`.
+Each corner cell gives two figures. The first comes from the CI run of commit c9dc1f2 (`signoff run signoff/caylog.toml`, every block on its schematic, the core without its estimated wire loads). The second comes from the whole run of the strip on the extracted core (`runs/extracted.toml`, drawing and decks of commit dfa5d5b, `doc/recorded_runs.rst`), except for cascade_bw_m1, whose second figure is the core's own row core_bw_m1 from `signoff run signoff/core.toml` in the same CI run. The corners are typ (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 105 °C), fast (ff, 1.32 V, −40 °C) and slow_cold (ss, 1.08 V, −40 °C). In the CI run every bench ran one plain op, and only the pending acquire_mode run at slow_cold (mode 0 to 1) fell back to ngspice's transient operating point. Every row that is not met at each corner, and the strip's sign-off on the extracted core, stand in `signoff/pending`.
 
 | row | bench | limit | typ | slow | fast | slow_cold | status |
 |---|---|---|---|---|---|---|---|
-| gain_m0 (dB, 200 kHz) | ac | ≥ 70 | 98.6 | 91.7 | 106.6 | 101.1 | met |
-| gain_m1 (dB, 2 MHz) | ac | ≥ 70 | 95.2 | 89.1 | 101.5 | 98.3 | met |
-| hp_corner_m0 (kHz) | ac | ≤ 20 | 4.42 | 1.74 | 15.54 | 4.54 | met |
-| cascade_bw_m1 (MHz) | cascade | ≥ 15, extracted | 45.0 | 43.8 | 45.5 | 37.4 | met on the schematic |
-| core_bw_m1, extracted core (MHz) | cascade, signoff/core.toml | ≥ 15 | 30.4 | 29.2 | 31.4 | 25.1 | met |
-| noise_m1 (nV/√Hz, 1 MHz) | noise | ≤ 8 | 6.55 | 7.22 | 6.06 | 5.59 | met |
-| rssi_m0 (dB) | rssi_m0 | ≤ 1.5 | 0.46 | 0.42 | 0.28 | 0.33 | met |
-| rssi_m1 (dB) | rssi_m1 | ≤ 1.5 | 0.46 | 0.41 | 0.51 | 0.49 | met |
-| RSSI slope, mode 0 (mV/dB) | rssi_m0 | | 3.74 | 4.06 | 3.46 | 3.33 | |
-| RSSI slope, mode 1 (mV/dB) | rssi_m1 | | 3.79 | 4.07 | 3.56 | 3.36 | |
-| duty (%, 20 seeds) | duty | 45 to 55 | 47.61 to 51.28 | | | | met |
-| supply_m1 (mA) | supply | ≤ 5 | 0.965 | | | | met |
-| supply_m0 (mA, stretch) | supply | ≤ 1 | 0.280 | | | | met |
-| function_typ (symbol errors) | fsk | 0 | 0 | | | | met |
-| function_corners (% frequency error) | tone | ≤ 1 | 0.0035 | 0.0026 | 0.0028 | 0.0058 | met |
-| loop_stability (deg) | loop | ≥ 60 | 86.6 | 88.5 | 80.4 | 86.3 | met |
-| bias_startup (µs) | startup | ≤ 50 | 2.27 | 2.78 | 1.85 | 4.11 | met |
+| gain_m0 (dB, 200 kHz) | ac | ≥ 70 | 98.6 / 100.0 | 91.7 / 93.1 | 106.6 / 108.0 | 101.1 / 102.7 | met |
+| gain_m1 (dB, 2 MHz) | ac | ≥ 70 | 95.2 / 97.1 | 89.1 / 91.0 | 101.5 / 103.5 | 98.3 / 100.3 | met |
+| hp_corner_m0 (kHz) | ac | ≤ 20 | 4.42 / 5.25 | 1.74 / 2.06 | 15.54 / 18.49 | 4.54 / 5.54 | met |
+| cascade_bw_m1 (MHz) | cascade | ≥ 15, extracted | 46.8 / 30.4 | 45.6 / 29.2 | 47.2 / 31.4 | 38.9 / 25.1 | met on the extracted core (core_bw_m1, signoff/core.toml) |
+| noise_m1 (nV/√Hz, 1 MHz) | noise | ≤ 8 | 6.55 / 6.55 | 7.22 / 7.21 | 6.06 / 6.06 | 5.59 / 5.59 | met |
+| rssi_m0 (dB) | rssi_m0 | ≤ 1.5 | 0.45 / 0.29 | 0.41 / 0.29 | 0.29 / 0.23 | 0.35 / stopped | met on the schematic, extracted core stopped at slow_cold |
+| rssi_m1 (dB) | rssi_m1 | ≤ 1.5 | 0.46 / 2.53 | 0.41 / 2.20 | 0.51 / 2.86 | 0.49 / 3.50 | met on the schematic, misses on the extracted core |
+| RSSI slope, mode 0 (mV/dB) | rssi_m0 |  | 3.74 / 3.70 | 4.06 / 4.02 | 3.46 / 3.42 | 3.33 / stopped | |
+| RSSI slope, mode 1 (mV/dB) | rssi_m1 |  | 3.79 / 4.80 | 4.07 / 5.03 | 3.56 / 4.58 | 3.36 / 4.56 | |
+| function_corners (% frequency error) | tone | ≤ 1 | 0.0028 / 0.0029 | 0.0028 / 0.0017 | 0.0030 / 0.0029 | 0.0057 / 0.0076 | met |
+| loop_stability (deg) | loop | ≥ 60 | 86.6 / 85.9 | 88.5 / 88.2 | 80.4 / 78.6 | 86.3 / 85.5 | met |
+| bias_startup (µs) | startup | ≤ 50 | 2.88 / 2.89 | 3.76 / 3.75 | 2.09 / 2.23 | 4.13 / 4.11, 1 µs ramp only | met on the schematic, extracted 1 ms ramp stopped at slow_cold |
+| duty (%, 20 seeds at typ) | duty | 45 to 55 | 47.61 to 51.28 / 47.01 to 51.47 | | | | met |
+| supply_m1 (mA, typ) | supply | ≤ 5 | 0.965 / 1.008 | | | | met |
+| supply_m0 (mA, typ, stretch) | supply | ≤ 1 | 0.280 / 0.281 | | | | met |
+| function_typ (symbol errors, typ) | fsk | 0 | 0 / 0 | | | | met |
 | acquire_power (ms) | acquire_power | ≤ 2 | – | – | – | – | pending |
-| acquire_mode, mode 0 to 1 (ms) | acquire_mode | ≤ 2 | 0.24 | – | 0.26 | – | pending |
+| acquire_mode, mode 0 to 1 (ms) | acquire_mode | ≤ 2 | 0.24 | – | 0.26 | no value | pending |
 | acquire_mode, mode 1 to 0 (ms) | acquire_mode | ≤ 2 | 0.48 | – | 0.75 | – | pending |
 | acquire_walk (ms) | acquire_walk | ≤ 2 | – | – | – | – | pending |
 | model_slope, group_delay | model | | | | | | not built |
 
-The acquisition rows are the project's own, on a 1 mV tone at 80 kHz in mode 0, judged on OUT's duty over each period. A dash there means that the duty did not settle within 45 to 55 % in the record. Without a fast path OUT's duty stays at 100 % for the whole record after power-up (2.4 ms) and after the walked correction (2.1 ms), and after a MODE edge it is still 57.7 % and 38.7 % at slow and 86.1 % and 0 % at slow_cold at the end of the 1.2 ms record. The crossing corners, the offset range, the error current and the forced common-mode run are in `doc/recorded_runs.rst`.
+The acquisition rows ran on the schematic only. "Stopped" marks a transient that ended with "timestep too small", and on the extracted core one duty seed (8) reached its operating point only through the transient fallback. The drawn core's area, wiring and matching are in `doc/layout.rst`.
+
+The acquisition rows are the project's own, on a 1 mV tone at 80 kHz in mode 0, judged on OUT's duty over each period. A dash there means that the duty did not settle within 45 to 55 % in the record. Without a fast path OUT's duty stays at 100 % for the whole record after power-up (2.4 ms) and after the walked correction (2.1 ms), and after a MODE edge it is still 57.7 % and 38.7 % at slow and 0 % at slow_cold (mode 1 to 0) at the end of the 1.2 ms record. At slow_cold from mode 0 to 1 the operating point was not found, so that run gave no value. The crossing corners, the offset range, the error current and the forced common-mode run are in `doc/recorded_runs.rst`.
 
 ## Set-up and test
 
