@@ -305,7 +305,7 @@ def rectifier_rows(canvas):
 
 
 # m3 columns joining a net's tracks in several rows, by row index, with a free slot
-# and a free track between the two sides of every output to halve their coupling
+# and a free track between the two sides of every output to cut their coupling
 VERTICALS = [
     ("LOADP", [0, 1]), ("LOADN", [0, 1]),
     ("OUTP", [1, 2, 4, 5]), ("TAIL", [2, 3]), None, ("OUTN", [1, 2, 4, 5]),
