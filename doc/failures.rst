@@ -118,4 +118,4 @@ The first whole run on the extracted core (signoff run, the pair drawn as halves
 
 The second whole run on the extracted core, with the pair of 20 µm fingers, ran tone at every corner, fsk (0 symbol errors) and the 20 duty seeds, but it still lost rssi_m0 at slow_cold (at 12.3 µs) and the 1 ms supply ramp of the startup bench at slow_cold (at 527 µs) to "timestep too small", and seed 8 of duty reached its operating point only through the transient fallback. It also showed a design failure. On the extracted core rssi_m1 misses its limit at every corner (2.20 to 3.50 dB against 1.5 dB, slope 4.6 to 5.0 mV/dB against 3.4 to 4.1 mV/dB on the schematic), because each cell output carries about 50 fF of wiring against the 8 fF that the schematic estimated, which lowers the cells' gain at 5 MHz and with it the spacing of the rectifier ladder. The wider drains of the single-finger pair also cut the extracted cascade from 35.7 to 30.4 MHz at typ. The strip's benches in CI therefore stay on the core's schematic, ``make extracted`` runs them on the extracted core, and the results of both runs are in doc/recorded_runs.rst. The cell outputs must be made lighter, or the cells' bandwidth raised, before the strip can be signed off on the drawn core.
 
-The same run also showed that the rssi_m0 deck's gmin steps of two no longer reach the operating point at slow on the extracted core, while the default steps of three reach it there at all four corners (scratch op runs). The deck keeps its steps of two, which the schematic core needs. The startup bench read a tail unit of cell 1 by its device name, which the extracted core does not keep, so it now reads the differencing stage's first tail unit.
+The same run also showed that the rssi_m0 deck's gmin steps of two no longer reach the operating point at slow on the extracted core, while the default steps of three reach it there at all four corners (scratch op runs). The deck keeps its steps of two, which the schematic core needs. The startup bench read a tail unit of cell 1 by its device name, which the extracted core does not keep, so it now reads the differencing stage's first tail unit, which sits behind that stage's RC filter on VBN, so the figure includes the filter's settling.

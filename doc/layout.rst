@@ -89,4 +89,4 @@ The core's own row, core_bw_m1, runs the strip's cascade bench (benches/cascade.
 
 The layout fault (``tests/faults/swapped_pair_drain.patch``) puts the drain of one half of the INN device on OUTN, and LVS fails on it.
 
-The strip's own benches still simulate the core's schematic, because on the extracted core rssi_m1 misses its limit and some transients stop with a collapsed time step (doc/failures.rst, doc/recorded_runs.rst).
+The schematic keeps its own finger counts (the pair as 8 fingers a device, the 12 µm rectifier tail units as 3, the 32 µm mirror device as 4) and their junction areas, which LVS does not compare, so the schematic's drain areas of the pair are smaller than the drawn single fingers'. Only the extracted netlist carries the drawn ones. The strip's own benches still simulate the core's schematic, without any wire load, because on the extracted core rssi_m1 misses its limit and some transients stop with a collapsed time step (doc/failures.rst, doc/recorded_runs.rst).

@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-These runs sit outside CI. Each is a make target that runs ``signoff sim`` on ``runs/recorded.toml``, which includes the strip's configuration and adds the crossing corners and the run decks in ``runs/``. Every figure below comes from the schematic netlist, except in the last section, which runs the strip on the extracted core (``runs/extracted.toml``).
+These runs sit outside CI. Each is a make target that runs ``signoff sim`` on ``runs/recorded.toml``, which includes the strip's configuration and adds the crossing corners and the run decks in ``runs/``. Every figure below comes from the schematic netlist, except in the last section, which runs the strip on the extracted core (``runs/extracted.toml``). The schematic runs were made before the core was drawn (commit ab30e8a and earlier), with the core's estimated wire loads in its schematic, and were not rerun after those loads were removed.
 
 Forced common mode of the caps
 ------------------------------

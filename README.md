@@ -31,7 +31,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/caylog.s
 
 ## Results
 
-Each corner cell gives two figures. The first comes from the CI run of commit c9dc1f2 (`signoff run signoff/caylog.toml`, every block on its schematic, the core without its estimated wire loads). The second comes from the whole run of the strip on the extracted core (`runs/extracted.toml`, drawing and decks of commit dfa5d5b, `doc/recorded_runs.rst`), except for cascade_bw_m1, whose second figure is the core's own row core_bw_m1 from `signoff run signoff/core.toml` in the same CI run. The corners are typ (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 105 °C), fast (ff, 1.32 V, −40 °C) and slow_cold (ss, 1.08 V, −40 °C). In the CI run every bench ran one plain op, and only the pending acquire_mode run at slow_cold (mode 0 to 1) fell back to ngspice's transient operating point. Every row that is not met at each corner, and the strip's sign-off on the extracted core, stand in `signoff/pending`.
+Each corner cell gives two figures. The first comes from the CI run of commit c9dc1f2 (`signoff run signoff/caylog.toml`, every block on its schematic, the core without its estimated wire loads, so these figures leave out the core's wiring). The second comes from the whole run of the strip on the extracted core (`runs/extracted.toml`, drawing and decks of commit dfa5d5b, `doc/recorded_runs.rst`), except for cascade_bw_m1, whose second figure is the core's own row core_bw_m1 from `signoff run signoff/core.toml` in the same CI run. The corners are typ (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 105 °C), fast (ff, 1.32 V, −40 °C) and slow_cold (ss, 1.08 V, −40 °C). In the CI run every bench ran one plain op, and only the pending acquire_mode run at slow_cold (mode 0 to 1) fell back to ngspice's transient operating point. Every row that is not met at each corner, and the strip's sign-off on the extracted core, stand in `signoff/pending`.
 
 | row | bench | limit | typ | slow | fast | slow_cold | status |
 |---|---|---|---|---|---|---|---|
