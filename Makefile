@@ -6,19 +6,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac cascade noise rssi_m0 rssi_m1 supply tone fsk duty loop startup
 MAIN := tone fsk rssi_m0 rssi_m1
 
-.PHONY: all sim test unit signoff pending stimulus lock layout layout-png $(BENCHES) recorded crossings offset_range error_current forced_cm extracted
+.PHONY: all sim test unit fingers signoff pending stimulus lock layout layout-png $(BENCHES) recorded crossings offset_range error_current forced_cm acquire
 
 all: sim
 
 # main job at typ, then a table of what the benches printed
-sim:
+sim: build/extracted/core_sim.spice
 	@mkdir -p build/sim
 	@for bench in $(MAIN); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) | tee build/sim/$$bench.log || exit 1; \
 	done
 	@$(PYTHON) -m caylog.table build/sim/*.log
 
-$(BENCHES):
+$(BENCHES): build/extracted/core_sim.spice
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 stimulus:
@@ -33,13 +33,24 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py
 	$(PYTHON) layout/core.py $@
 
+build/extracted/core.spice: build/gds/core.gds spice/core.spice spice/gaincell.spice spice/rectifier.spice
+	$(SIGNOFF) extract signoff/core.toml core
+
+# the strip simulates the extraction without its shorted dummies (doc/layout.rst)
+build/extracted/core_sim.spice: build/extracted/core.spice caylog/dummies.py
+	$(PYTHON) -m caylog.dummies $< $@
+
 layout-png: build/gds/core.gds
 	$(PYTHON) layout/core.py $< --png doc/core.png
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+# finger counts and widths of the drawn core against its schematic, which lvs does not compare
+fingers: build/extracted/core.spice
+	$(PYTHON) -m caylog.fingers core build/extracted/core.spice spice/core.spice spice/gaincell.spice spice/rectifier.spice
+
+signoff: layout build/extracted/core_sim.spice
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -52,10 +63,10 @@ pending:
 RECORDED := runs/recorded.toml
 CROSSINGS := ff_hot_low,ss_bcs,ff_wcs
 CROSSING_BENCHES := startup ac cascade loop tone rssi_m0
-EXTRACTED := runs/extracted.toml
-EXTRACTED_BENCHES := ac cascade noise rssi_m0 rssi_m1 duty supply tone fsk startup loop
 
-recorded: forced_cm offset_range error_current crossings
+recorded: forced_cm offset_range error_current crossings acquire
+
+forced_cm offset_range error_current crossings acquire: build/extracted/core_sim.spice
 
 forced_cm:
 	@mkdir -p build/runs
@@ -73,10 +84,10 @@ crossings:
 	@mkdir -p build/runs
 	$(SIGNOFF) sim $(RECORDED) $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/runs/crossings | tee build/runs/crossings.log
 
-# everything that CI runs
-test: unit signoff pending
-
-# the strip's benches on the extracted core, outside CI (doc/recorded_runs.rst)
-extracted: layout
+# the acquisition rows at the two corners that CI leaves out
+acquire:
 	@mkdir -p build/runs
-	$(SIGNOFF) sim $(EXTRACTED) $(EXTRACTED_BENCHES) --corner typ,slow,fast,slow_cold --out build/runs/extracted | tee build/runs/extracted.log
+	$(SIGNOFF) sim $(CONFIG) acquire_power acquire_mode acquire_walk --corner slow,fast --out build/runs/acquire | tee build/runs/acquire.log
+
+# everything that CI runs
+test: unit fingers signoff pending

@@ -17,6 +17,10 @@ xload outb out vdd 0 sg13g2_inv_1
 cout out 0 10f
 crssi rssi 0 2p
 
+* caps at their common-mode target, because at slow in mode 0 the gmin steps stalled on the
+* extracted core without it
+.nodeset v(xdut.xint.capp)=0.3 v(xdut.xint.capn)=0.3
+
 .control
 save v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn) v(inp) v(inn)
 foreach mode 0 1

@@ -20,7 +20,8 @@ crssi rssi 0 2p
 
 * first-order gear, because second order stalled with "timestep too small" at inp near
 * random zero crossings of the input. The operating point stalled at slow with gmin steps of
-* three (doc/failures.rst), and steps of two reach it at every corner.
+* three (doc/failures.rst), and steps of two reach it at every corner. On the extracted core
+* a 200 ns step limit stalled at slow_cold in the same way, so the step is held to 100 ns.
 .options maxord=1 gminfactor=2
 .control
 save v(rssi) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
@@ -31,7 +32,7 @@ if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0
   echo "err_db = 99"
 end
 
-tran 20n 343u 0 200n
+tran 20n 343u 0 100n
 * the transient starts from an operating point of its own, so that point is checked too
 if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
   echo "error: transient starts from an unsettled operating point"

@@ -273,16 +273,17 @@ def rectifier_rows(canvas):
         quad.append(row)
 
     # stacked tails, upper devices then lower devices
-    stacks = [("VBFS", 12, "STACKAS", "TAILA"), ("VBF", 4, "STACKA", "TAILA"),
-              ("VBF", 4, "STACKB", "TAILB"), ("VBFS", 12, "STACKBS", "TAILB")]
+    # every device from 4 um fingers, the mode 1 units as three of them
+    stacks = [("VBFS", 3, "STACKAS", "TAILA"), ("VBF", 1, "STACKA", "TAILA"),
+              ("VBF", 1, "STACKB", "TAILB"), ("VBFS", 3, "STACKBS", "TAILB")]
     upper, lower = Row(canvas, True), Row(canvas, True)
     for row in (upper, lower):
-        row.dummy("nmos", 12, 1, "VSS")
-    for gate, width, stack, tail in stacks:
-        upper.mos("nmos", width, 1, 1, gate, [stack, tail])
-        lower.mos("nmos", width, 1, 1, gate, ["VSS", stack])
+        row.dummy("nmos", 4, 1, "VSS")
+    for gate, fingers, stack, tail in stacks:
+        upper.mos("nmos", 4 * fingers, 1, fingers, gate, [stack, tail])
+        lower.mos("nmos", 4 * fingers, 1, fingers, gate, ["VSS", stack])
     for row in (upper, lower):
-        row.dummy("nmos", 12, 1, "VSS")
+        row.dummy("nmos", 4, 1, "VSS")
     lower.mos("nmos", 0.5, 0.13, 1, "MODE", ["VBFS", "VBF"])
     lower.mos("nmos", 0.5, 0.13, 1, "MODEB", ["VSS", "VBFS"])
     upper.tap("ptap1", "VSS")
@@ -295,7 +296,7 @@ def rectifier_rows(canvas):
     mirrors = Row(canvas, True)
     mirrors.dummy("pmos", 8, 1, "VDD")
     mirrors.mos("pmos", 8, 1, 1, "BIG", ["VDD", "SMALL"])
-    mirrors.mos("pmos", 32, 1, 2, "BIG", ["VDD", "BIG"])
+    mirrors.mos("pmos", 32, 1, 4, "BIG", ["VDD", "BIG"])
     mirrors.mos("pmos", 8, 1, 1, "SMALL", ["VDD", "SMALL"])
     mirrors.mos("pmos", 8, 1, 1, "SMALL", ["VDD", "RSUM"])
     mirrors.dummy("pmos", 8, 1, "VDD")
