@@ -116,6 +116,21 @@ Transients on the extracted core
 
 The first whole run on the extracted core (signoff run, the pair drawn as halves of four 5 µm fingers) lost several transients to "timestep too small", always at an input zero crossing: tone at fast (9.94 µs), duty at two of the 20 seeds, fsk at typ and acquire_mode at typ, while rssi_m0 and rssi_m1 ran past their time limits. The strip on the extracted core ran about 2.5 times slower than on the schematic (a 3 µs scratch run of the rssi_m1 deck took 50 s against 20 s), from the 651 extracted devices against 224 and the 1,491 coupling capacitors. Scratch runs of the tone deck at fast on mixed netlists found the cause in the cells' input pairs. The extracted rectifiers with schematic cells ran through, the extracted cells failed, and within the cells only the extracted pair failed while the extracted tail and switch rows ran through. Removing every extracted capacitor, turning the layout parameter back on, swapping the fingers' sources and drains, a shunt on every node and more Newton iterations (itl4 of 40 and 100) each moved the failure or left it in place. A pair of two 20 µm fingers a device, instead of eight of 5 µm, ran the tone deck at fast, duty at seed 7 and fsk at typ through, so each half of the pair is now one 20 µm finger, and the 12 µm rectifier tail units and the 32 µm mirror device were given fewer fingers too. The core now extracts to 497 devices, and the 3 µs rssi_m1 run takes 29 s against 15 s on the schematic.
 
-The second whole run on the extracted core, with the pair of 20 µm fingers, ran tone at every corner, fsk (0 symbol errors) and the 20 duty seeds, but it still lost rssi_m0 at slow_cold (at 12.3 µs) and the 1 ms supply ramp of the startup bench at slow_cold (at 527 µs) to "timestep too small", and seed 8 of duty reached its operating point only through the transient fallback. It also showed a design failure. On the extracted core rssi_m1 misses its limit at every corner (2.20 to 3.50 dB against 1.5 dB, slope 4.6 to 5.0 mV/dB against 3.4 to 4.1 mV/dB on the schematic), because each cell output carries about 50 fF of wiring against the 8 fF that the schematic estimated, which lowers the cells' gain at 5 MHz and with it the spacing of the rectifier ladder. The wider drains of the single-finger pair also cut the extracted cascade from 35.7 to 30.4 MHz at typ. The strip's benches in CI therefore stay on the core's schematic, ``make extracted`` runs them on the extracted core, and the results of both runs are in doc/recorded_runs.rst. The cell outputs must be made lighter, or the cells' bandwidth raised, before the strip can be signed off on the drawn core.
+The second whole run on the extracted core, with the pair of 20 µm fingers, ran tone at every corner, fsk (0 symbol errors) and the 20 duty seeds, but it still lost rssi_m0 at slow_cold (at 12.3 µs) and the 1 ms supply ramp of the startup bench at slow_cold (at 527 µs) to "timestep too small", and seed 8 of duty reached its operating point only through the transient fallback. It also showed a design failure. On the extracted core rssi_m1 missed its limit at every corner (2.20 to 3.50 dB against 1.5 dB, slope 4.6 to 5.0 mV/dB against 3.4 to 4.1 mV/dB on the schematic). The cause given for it at the time, the 50 fF of wiring on each cell output, was wrong, and the next section gives the real one. The wider drains of the single-finger pair also cut the extracted cascade from 35.7 to 30.4 MHz at typ.
 
 The same run also showed that the rssi_m0 deck's gmin steps of two no longer reach the operating point at slow on the extracted core, while the default steps of three reach it there at all four corners (scratch op runs). The deck keeps its steps of two, which the schematic core needs. The startup bench read a tail unit of cell 1 by its device name, which the extracted core does not keep, so it now reads the differencing stage's first tail unit, which sits behind that stage's RC filter on VBN, so the figure includes the filter's settling.
+
+Finger widths of the drawn core
+-------------------------------
+
+The RSSI slope in mode 1 on the extracted core was not set by the wiring. A DC sweep of the core alone, run in the third round of the design review (DR-17, doc/design_review.rst), gave the extracted RSUM current 1.39 times the schematic's at full scale and 1.16 times at rest. The drawing had given the mode 1 rectifier tail units (xta3, xta4, xtb3, xtb4, 12 µm by 1 µm) one 12 µm finger each where the schematic had three of 4 µm, and at the tails' bias the kit's PSP model gives the single finger 7.28 µA against 4.60 µA for the three narrow ones (typ), while the 4 µm units agree. The seven rectifiers in the core then weighed 1.44 times RA, R0 and R1, which sit outside it, so the staircase climbed faster at its low end than at its top. The drawing had also split the 32 µm mirror device into two 16 µm fingers against four 8 µm fingers in the schematic. LVS merges parallel fingers before it compares sizes, so it matched both.
+
+The layout script now draws every device of a ratio from identical unit fingers (the 12 µm tail units as three 4 µm fingers, the 32 µm mirror device as four 8 µm fingers), and the schematic of the core states the drawn finger count and width of every device, with the drawn junction areas. The input pair keeps two separate 20 µm fingers a side, so its schematic now says ``w=40u ng=2`` instead of eight 5 µm fingers. ``make fingers`` compares the finger count and width of every group of parallel devices in the extracted netlist with the schematic's, and runs in CI (``caylog/fingers.py``, tests/test_fingers.py). With the redrawn tails, rssi_m1 on the extracted core gave 0.25 to 0.37 dB at the four corners, with slopes within 0.5 % of the schematic's (signoff run of b240b27 and signoff sim rssi_m1 on the schematic, other blocks schematic in both).
+
+
+The strip on the extracted core
+-------------------------------
+
+With the core's layout key in the strip's configuration and the tails redrawn, the first whole run (signoff run, Magic's netlist with every dummy) lost the operating point of ac at slow_cold (mode 0), of loop at slow and of rssi_m0 at slow to ngspice's transient op, and stopped rssi_m0 at slow_cold (262 µs) and tone at slow_cold (125 µs) with "timestep too small" at inp. rssi_m0 at slow_cold had stopped at 12.3 µs with the 200 ns step limit of its deck, so its limit is now 100 ns. A second whole run without the 112 dummy transistors, but with the 28 dummy resistors, lost ac, loop and rssi_m0 at slow and duty seed 12 to the transient op, and stopped tone and rssi_m0 at slow_cold again. Short runs of the failing decks without both kinds of dummy (signoff sim with the project's own extraction) went through, and in the third whole run, without both, only ac at slow fell back in mode 0. Scratch op runs of that deck converged with gmin steps of four or five or with a nodeset of the caps at 0.3 V, and the ac deck now carries that nodeset. It reached the operating point at all four corners (signoff sim, ac). The cause inside ngspice is not known. Scratch runs of the rssi_m0 deck at slow_cold with the dummies in place tried other changes. A 1 Ω source (37 µs), abstol of 1e-13 (69 µs), no extracted capacitors, method trap and pivtol of 1e-13 or 1e-14 (12.3 µs) still stopped, and reltol of 1e-4 went through the whole record at about four times the run time. KLU lost the operating point at slow_cold, and second-order gear, on the netlist without dummies, stopped all eight RSSI runs (signoff sim, rssi_m0 and rssi_m1, four corners). pivrel of 1e-4 cut the matrix fill-in at typ by a third, but lost the ac operating point at slow and gave a 33.6° loop margin at slow_cold, so it was not kept.
+
+The strip runs about twice as slowly on the extracted core. In the third whole run rssi_m1 took 858 to 1266 s a corner, fsk 1069 s and rssi_m0 292 to 858 s. The slowest rssi_m0 run, at typ, needs source stepping for its operating point and then factors a matrix with about twice the fill-in of the other corners. The acquisition rows, which are pending, run at typ and slow_cold in CI and at slow and fast in ``make acquire``.

@@ -33,10 +33,10 @@ The core is seven identical columns at a 29.1 µm pitch, in signal order from le
      - the two unbalanced pairs in two mirrored rows of unit fingers
      - BIG, SMALL, TAILA, TAILB, the cell outputs, VSS
    * - rectifier tails
-     - the upper and the lower devices of the four tail stacks in two rows (the 12 µm units as one finger each), the mode switches
+     - the upper and the lower devices of the four tail stacks in two rows, every device from 4 µm fingers (the 12 µm units as three), the mode switches
      - the stack nodes, VBF, VBFS, VSS, MODE, MODEB
    * - mirrors
-     - the four PMOS mirror devices, in one n-well with its tap
+     - the four PMOS mirror devices from 8 µm fingers (the 32 µm device as four), in one n-well with its tap
      - VDD, BIG, SMALL, RSUM
 
 VDD, VSS, VBN, VBF, MODE, MODEB and RSUM run as straps through all seven columns and meet on Metal3 spines at the left edge of the core, where they are labelled. A cell's outputs run on into the next column, where a jog of two Metal3 verticals takes them down to its input tracks. Cell 1 has the same jog, with a stub where a previous cell's outputs would arrive, and INP and INN are labelled at its end. Cell 7's outputs end at the right edge as OUTP and OUTN. Every port is labelled in the schematic's order, on Metal3 for the spines and on Metal2 for the signal ports.
@@ -65,7 +65,7 @@ All devices of a kind face the same way. The two sides of every cell output are 
 Figures
 -------
 
-The figures below come from ``signoff run signoff/core.toml`` on commit dfa5d5b, in CI (DRC with the kit's KLayout deck, LVS by Magic and netgen, extraction with capacitance only).
+The figures below come from ``signoff run signoff/core.toml`` on commit b240b27 (DRC with the kit's KLayout deck, LVS by Magic and netgen, extraction with capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -73,9 +73,9 @@ The figures below come from ``signoff run signoff/core.toml`` on commit dfa5d5b,
    * - figure
      - value
    * - area (core.area_um2)
-     - 34522 µm², 209.9 µm by 164.5 µm
+     - 29486 µm², 209.9 µm by 140.5 µm
    * - wiring capacitance (core.wiring_fF)
-     - 2794 fF
+     - 2535 fF
    * - wiring on one cell output, c3p, from build/extracted/core.spice
      - 50.1 fF, of which 5.7 fF to c3n
    * - wiring on cell 7's outputs (OUTP, OUTN)
@@ -83,10 +83,17 @@ The figures below come from ``signoff run signoff/core.toml`` on commit dfa5d5b,
    * - DRC errors
      - 0
    * - devices in the extracted netlist
-     - 497, of which 140 are shorted dummies
+     - 567 (483 transistor fingers and 84 resistor segments), of which 140 are shorted dummies
 
-The core's own row, core_bw_m1, runs the strip's cascade bench (benches/cascade.sp) on the extracted core: the cells are driven by the differencing stage and loaded by the integrator, the comparator and the rectifiers, as in the strip. It gives 31.4 MHz at fast, 30.4 MHz at typ, 29.2 MHz at slow and 25.1 MHz at slow_cold, against at least 15 MHz. The schematic, with its estimated wire loads, gave 37.4 to 45.5 MHz (cascade, c74a483).
+The core's own row, core_bw_m1, runs the strip's cascade bench (benches/cascade.sp) on the extracted core: the cells are driven by the differencing stage and loaded by the integrator, the comparator and the rectifiers, as in the strip. It gives 31.4 MHz at fast, 30.5 MHz at typ, 29.2 MHz at slow and 25.1 MHz at slow_cold, against at least 15 MHz. The strip's row cascade_bw_m1 gives the same figures on the netlist without dummies. The schematic, with its estimated wire loads, gave 37.4 to 45.5 MHz (cascade, c74a483).
 
 The layout fault (``tests/faults/swapped_pair_drain.patch``) puts the drain of one half of the INN device on OUTN, and LVS fails on it.
 
-The schematic keeps its own finger counts (the pair as 8 fingers a device, the 12 µm rectifier tail units as 3, the 32 µm mirror device as 4) and their junction areas, which LVS does not compare, so the schematic's drain areas of the pair are smaller than the drawn single fingers'. Only the extracted netlist carries the drawn ones. The strip's own benches still simulate the core's schematic, without any wire load, because on the extracted core rssi_m1 misses its limit and some transients stop with a collapsed time step (doc/failures.rst, doc/recorded_runs.rst).
+The schematic of the core states the drawn finger count and width of every device and the drawn junction areas, because LVS merges parallel fingers and compares only their total width, while the kit's model gives a wide finger more current than the same width in narrow ones (doc/failures.rst, "Finger widths of the drawn core"). ``make fingers`` checks it: ``caylog/fingers.py`` groups the transistors of the extracted netlist and of the flattened schematic by model, length, gate and channel nets, and compares the finger count and each finger width of every group. On commit b240b27 it reports 182 groups and 371 fingers in agreement.
+
+Netlist of the strip
+--------------------
+
+Every bench of the strip simulates the core's extraction (``signoff/caylog.toml``, key ``extracted``) without its dummies. ``caylog/dummies.py`` writes ``build/extracted/core_sim.spice`` from Magic's ``build/extracted/core.spice`` and leaves out the 112 dummy transistors, each with all four terminals on VSS or on VDD, and the 28 dummy resistors, each with both heads on VDD and its body on VSS. LVS drops them too. None of them carries current, and a dummy resistor only loads VDD, which every bench drives from a source. Every wiring capacitor of the extraction stays, including those of the 84 resistor-body nets that Magic makes for the coupling of each rppd body (419 fF in all, 308 fF of it to VSS). No device touches these nets, and signoff ties each to ground through 1e15 Ω.
+
+With the dummies in the netlist, whole runs of the strip lost operating points to ngspice's transient op (ac at slow_cold and at slow, loop and rssi_m0 at slow, one duty seed) and stopped the tone and rssi_m0 transients at slow_cold with "timestep too small". Without them, every row of the whole run held at the four corners, except that the ac bench at slow still fell back in mode 0, so it now sets a nodeset of the integrator's caps (doc/failures.rst). ``signoff/core.toml`` signs the core off on Magic's whole netlist, dummies included.

@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-These runs sit outside CI. Each is a make target that runs ``signoff sim`` on ``runs/recorded.toml``, which includes the strip's configuration and adds the crossing corners and the run decks in ``runs/``. Every figure below comes from the schematic netlist, except in the last section, which runs the strip on the extracted core (``runs/extracted.toml``). The schematic runs were made before the core was drawn (commit ab30e8a and earlier), with the core's estimated wire loads in its schematic, and were not rerun after those loads were removed.
+These runs sit outside CI. Each is a make target that runs ``signoff sim`` on ``runs/recorded.toml``, which includes the strip's configuration and adds the crossing corners and the run decks in ``runs/``, or, for ``make acquire``, on the strip's configuration itself. The forced common-mode, offset-range, error-current and crossing runs were made before the core was drawn (commit ab30e8a and earlier), on the core's schematic with its estimated wire loads, and were not rerun on the extracted core. The acquisition runs and the last section use the extracted core.
 
 Forced common mode of the caps
 ------------------------------
@@ -199,12 +199,42 @@ Crossing runs
 
 At ss_bcs the tone bench's operating point fell back to ngspice's transient op and left the loop unsettled, so the bench printed its failing figure and function_corners is not judged there. A rerun with gmin steps of two failed the same way. The case is listed in ``signoff/pending`` (crossing_ss_bcs). The RSSI slope at the crossings is 4.37 mV/dB (ff_hot_low), 3.44 mV/dB (ss_bcs) and 3.36 mV/dB (ff_wcs) in mode 0.
 
-Strip on the extracted core
----------------------------
+Acquisition at slow and fast
+----------------------------
 
-``make extracted`` runs the strip's benches at the four corners on ``runs/extracted.toml``, which gives the core its layout key, so that every bench simulates the core's extracted netlist (Magic, capacitance only) with the other blocks on their schematics. The table comes from a whole ``signoff run`` of that configuration with the drawing and the decks of commit dfa5d5b, stopped during the acquisition benches, except that rssi_m0 ran with gmin steps of three. The schematic column gives the range of the whole run of c74a483.
+``make acquire`` runs the three acquisition benches at slow and fast, the two corners that CI leaves out, on the extracted core (commit b240b27).
 
-.. list-table:: Strip rows on the extracted core (signoff run, extracted core)
+.. list-table:: Acquisition at slow and fast (make acquire, extracted core, other blocks schematic)
+   :header-rows: 1
+
+   * - row (bench)
+     - limit
+     - slow
+     - fast
+   * - acquire_power (acquire_power), ms
+     - ≤ 2
+     - not settled, duty 100 % at the end of the 2.4 ms record
+     - not settled, duty 100 % at the end of the 2.4 ms record
+   * - acquire_mode, mode 0 to 1 (acquire_mode), ms
+     - ≤ 2
+     - not settled, duty 57.7 % at the end of the 1.2 ms record
+     - 0.25
+   * - acquire_mode, mode 1 to 0 (acquire_mode), ms
+     - ≤ 2
+     - not settled, duty 38.7 % at the end of the 1.2 ms record
+     - 0.74
+   * - acquire_walk (acquire_walk), ms
+     - ≤ 2
+     - not settled, duty 100 % at the end of the 2.1 ms record
+     - not settled, duty 100 % at the end of the 2.1 ms record
+
+Every operating point of these runs converged without ngspice's transient fallback, and no transient stopped. The rows stay in ``signoff/pending`` until the offset loop has its fast path.
+
+First drawing on the extracted core
+-----------------------------------
+
+Before the strip's configuration carried the core's layout key, a configuration that added it ran the strip's benches at the four corners on the extracted core, with the drawing and the decks of commit dfa5d5b. That drawing gave the mode 1 rectifier tail units single 12 µm fingers (doc/failures.rst, "Finger widths of the drawn core"). The run stopped during the acquisition benches, and rssi_m0 ran with gmin steps of three. The schematic column gives the range of the whole run of c74a483.
+.. list-table:: Strip rows on the first drawing's extracted core (signoff run, extracted core, dfa5d5b)
    :header-rows: 1
 
    * - row (bench), unit
@@ -292,4 +322,4 @@ Strip on the extracted core
      - 4.11, 1 µs ramp only
      - 1.85 to 4.11
 
-At typ the 20 duty seeds gave 47.01 to 51.47 % (seed 8 from a transient-fallback operating point), fsk gave 0 symbol errors, and the supply current was 1.008 mA in mode 1 and 0.281 mA in mode 0. Two transients stopped with "timestep too small" at slow_cold: rssi_m0 at 12.3 µs and the 1 ms supply ramp of the startup bench at 527 µs. rssi_m1 misses its limit at every corner, which doc/failures.rst explains, and the mode 0 loop corner at fast moves from 15.5 kHz to 18.5 kHz against its 20 kHz limit. An earlier whole run, with the input pair drawn as halves of four 5 µm fingers, lost tone at fast, two duty seeds, fsk and acquire_mode to the same time-step collapse and ran rssi_m0 and rssi_m1 past their time limits. The core's own row on the extracted core is in doc/layout.rst.
+At typ the 20 duty seeds gave 47.01 to 51.47 % (seed 8 from a transient-fallback operating point), fsk gave 0 symbol errors, and the supply current was 1.008 mA in mode 1 and 0.281 mA in mode 0. Two transients stopped with "timestep too small" at slow_cold: rssi_m0 at 12.3 µs and the 1 ms supply ramp of the startup bench at 527 µs. rssi_m1 missed its limit at every corner, because of the tail fingers, and the mode 0 loop corner at fast moves from 15.5 kHz to 18.5 kHz against its 20 kHz limit. An earlier whole run, with the input pair drawn as halves of four 5 µm fingers, lost tone at fast, two duty seeds, fsk and acquire_mode to the same time-step collapse and ran rssi_m0 and rssi_m1 past their time limits. The core's own row on the extracted core is in doc/layout.rst.

@@ -27,39 +27,37 @@ The offset loop averages cell 7 in a low-gm OTA on 2 × 100 pF of cap_cmim (gm_I
 | OUT | output | CMOS bit stream from an sg13g2_inv_1 |
 | RSSI | output | source follower into 2 pF |
 
-Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/caylog.spice` is the top level. The core (cells 1 to 7 with rectifiers R2 to R8) is the one drawn block. `layout/core.py` draws it with klayout.db and the kit's PCells, and `signoff/core.toml` signs it off with DRC, LVS and its extracted netlist (`doc/layout.rst`). Every other block is simulated from its schematic, and so, for now, is the core in the strip's own benches (`signoff/pending`, core_extracted). The benches in `benches/` are plain ngspice decks, and `caylog/` holds the measurement code that turns their waveforms into figures.
+Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/caylog.spice` is the top level. The core (cells 1 to 7 with rectifiers R2 to R8) is the one drawn block. `layout/core.py` draws it with klayout.db and the kit's PCells, `signoff/core.toml` signs it off with DRC, LVS and its extracted netlist, and every bench of the strip simulates that extraction in place of the core's schematic (`doc/layout.rst`). Every other block is simulated from its schematic. The benches in `benches/` are plain ngspice decks, and `caylog/` holds the measurement code that turns their waveforms into figures.
 
 ## Results
 
-Each corner cell gives two figures. The first comes from the CI run of commit c9dc1f2 (`signoff run signoff/caylog.toml`, every block on its schematic, the core without its estimated wire loads, so these figures leave out the core's wiring). The second comes from the whole run of the strip on the extracted core (`runs/extracted.toml`, drawing and decks of commit dfa5d5b, `doc/recorded_runs.rst`), except for cascade_bw_m1, whose second figure is the core's own row core_bw_m1 from `signoff run signoff/core.toml` in the same CI run. The corners are typ (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 105 °C), fast (ff, 1.32 V, −40 °C) and slow_cold (ss, 1.08 V, −40 °C). In the CI run every bench ran one plain op, and only the pending acquire_mode run at slow_cold (mode 0 to 1) fell back to ngspice's transient operating point. Every row that is not met at each corner, and the strip's sign-off on the extracted core, stand in `signoff/pending`.
+The figures come from `signoff run signoff/caylog.toml` on the drawing and decks of commit b240b27, with the core extracted and the other blocks on their schematics. The ac row's figures come from `signoff sim signoff/caylog.toml ac` at the four corners on the same commit, because the whole run was made before the ac deck got its nodeset. signoff labels these rows "on the schematic", because every block but the core has no layout. The corners are typ (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 105 °C), fast (ff, 1.32 V, −40 °C) and slow_cold (ss, 1.08 V, −40 °C). Every row that is not met at each corner stands in `signoff/pending`.
 
 | row | bench | limit | typ | slow | fast | slow_cold | status |
 |---|---|---|---|---|---|---|---|
-| gain_m0 (dB, 200 kHz) | ac | ≥ 70 | 98.6 / 100.0 | 91.7 / 93.1 | 106.6 / 108.0 | 101.1 / 102.7 | met |
-| gain_m1 (dB, 2 MHz) | ac | ≥ 70 | 95.2 / 97.1 | 89.1 / 91.0 | 101.5 / 103.5 | 98.3 / 100.3 | met |
-| hp_corner_m0 (kHz) | ac | ≤ 20 | 4.42 / 5.25 | 1.74 / 2.06 | 15.54 / 18.49 | 4.54 / 5.54 | met |
-| cascade_bw_m1 (MHz) | cascade | ≥ 15, extracted | 46.8 / 30.4 | 45.6 / 29.2 | 47.2 / 31.4 | 38.9 / 25.1 | met on the extracted core (core_bw_m1, signoff/core.toml) |
-| noise_m1 (nV/√Hz, 1 MHz) | noise | ≤ 8 | 6.55 / 6.55 | 7.22 / 7.21 | 6.06 / 6.06 | 5.59 / 5.59 | met |
-| rssi_m0 (dB) | rssi_m0 | ≤ 1.5 | 0.45 / 0.29 | 0.41 / 0.29 | 0.29 / 0.23 | 0.35 / stopped | met on the schematic, extracted core stopped at slow_cold |
-| rssi_m1 (dB) | rssi_m1 | ≤ 1.5 | 0.46 / 2.53 | 0.41 / 2.20 | 0.51 / 2.86 | 0.49 / 3.50 | met on the schematic, misses on the extracted core |
-| RSSI slope, mode 0 (mV/dB) | rssi_m0 |  | 3.74 / 3.70 | 4.06 / 4.02 | 3.46 / 3.42 | 3.33 / stopped | |
-| RSSI slope, mode 1 (mV/dB) | rssi_m1 |  | 3.79 / 4.80 | 4.07 / 5.03 | 3.56 / 4.58 | 3.36 / 4.56 | |
-| function_corners (% frequency error) | tone | ≤ 1 | 0.0028 / 0.0029 | 0.0028 / 0.0017 | 0.0030 / 0.0029 | 0.0057 / 0.0076 | met |
-| loop_stability (deg) | loop | ≥ 60 | 86.6 / 85.9 | 88.5 / 88.2 | 80.4 / 78.6 | 86.3 / 85.5 | met |
-| bias_startup (µs) | startup | ≤ 50 | 2.88 / 2.89 | 3.76 / 3.75 | 2.09 / 2.23 | 4.13 / 4.11, 1 µs ramp only | met on the schematic, extracted 1 ms ramp stopped at slow_cold |
-| duty (%, 20 seeds at typ) | duty | 45 to 55 | 47.61 to 51.28 / 47.01 to 51.47 | | | | met |
-| supply_m1 (mA, typ) | supply | ≤ 5 | 0.965 / 1.008 | | | | met |
-| supply_m0 (mA, typ, stretch) | supply | ≤ 1 | 0.280 / 0.281 | | | | met |
-| function_typ (symbol errors, typ) | fsk | 0 | 0 / 0 | | | | met |
+| gain_m0 (dB, 200 kHz) | ac | ≥ 70 | 100.0 | 93.1 | 108.0 | 102.7 | met |
+| gain_m1 (dB, 2 MHz) | ac | ≥ 70 | 97.1 | 91.0 | 103.5 | 100.3 | met |
+| hp_corner_m0 (kHz) | ac | ≤ 20 | 5.25 | 2.06 | 18.48 | 5.54 | met |
+| cascade_bw_m1 (MHz) | cascade | ≥ 15 | 30.5 | 29.2 | 31.4 | 25.1 | met |
+| noise_m1 (nV/√Hz, 1 MHz) | noise | ≤ 8 | 6.55 | 7.21 | 6.06 | 5.59 | met |
+| rssi_m0 (dB) | rssi_m0 | ≤ 1.5 | 0.37 | 0.33 | 0.24 | 0.22 | met |
+| rssi_m1 (dB) | rssi_m1 | ≤ 1.5 | 0.30 | 0.25 | 0.37 | 0.34 | met |
+| RSSI slope, mode 0 (mV/dB) | rssi_m0 |  | 3.70 | 4.01 | 3.42 | 3.28 | |
+| RSSI slope, mode 1 (mV/dB) | rssi_m1 |  | 3.73 | 3.98 | 3.50 | 3.30 | |
+| function_corners (% frequency error) | tone | ≤ 1 | 0.0031 | 0.0020 | 0.0024 | 0.0072 | met |
+| loop_stability (deg) | loop | ≥ 60 | 85.9 | 88.2 | 78.6 | 85.5 | met |
+| bias_startup (µs) | startup | ≤ 50 | 2.89 | 3.75 | 2.21 | 4.19 | met |
+| duty (%, 20 seeds at typ) | duty | 45 to 55 | 47.27 to 52.58 | | | | met |
+| supply_m1 (mA, typ) | supply | ≤ 5 | 0.970 | | | | met |
+| supply_m0 (mA, typ, stretch) | supply | ≤ 1 | 0.282 | | | | met |
+| function_typ (symbol errors, typ) | fsk | 0 | 0 | | | | met |
 | acquire_power (ms) | acquire_power | ≤ 2 | – | – | – | – | pending |
-| acquire_mode, mode 0 to 1 (ms) | acquire_mode | ≤ 2 | 0.24 | – | 0.26 | no value | pending |
-| acquire_mode, mode 1 to 0 (ms) | acquire_mode | ≤ 2 | 0.48 | – | 0.75 | – | pending |
+| acquire_mode, mode 0 to 1 (ms) | acquire_mode | ≤ 2 | 0.24 | – | 0.25 | stopped | pending |
+| acquire_mode, mode 1 to 0 (ms) | acquire_mode | ≤ 2 | 0.46 | – | 0.74 | no value | pending |
 | acquire_walk (ms) | acquire_walk | ≤ 2 | – | – | – | – | pending |
 | model_slope, group_delay | model | | | | | | not built |
 
-The acquisition rows ran on the schematic only. "Stopped" marks a transient that ended with "timestep too small", and on the extracted core one duty seed (8) reached its operating point only through the transient fallback. The drawn core's area, wiring and matching are in `doc/layout.rst`.
-
-The acquisition rows are the project's own, on a 1 mV tone at 80 kHz in mode 0, judged on OUT's duty over each period. A dash there means that the duty did not settle within 45 to 55 % in the record. Without a fast path OUT's duty stays at 100 % for the whole record after power-up (2.4 ms) and after the walked correction (2.1 ms), and after a MODE edge it is still 57.7 % and 38.7 % at slow and 0 % at slow_cold (mode 1 to 0) at the end of the 1.2 ms record. At slow_cold from mode 0 to 1 the operating point was not found, so that run gave no value. The crossing corners, the offset range, the error current and the forced common-mode run are in `doc/recorded_runs.rst`.
+The acquisition rows are the project's own, on a 1 mV tone at 80 kHz in mode 0, judged on OUT's duty over each period. CI runs them at typ and slow_cold, and `make acquire` runs them at slow and fast (`doc/recorded_runs.rst`). A dash means that the duty did not settle within 45 to 55 % in the record. Without a fast path OUT's duty stays at 100 % for the whole record after power-up (2.4 ms) and after the walked correction (2.1 ms), and at slow it is still 57.7 % (mode 0 to 1) and 38.7 % (mode 1 to 0) at the end of the 1.2 ms record after a MODE edge. At slow_cold the MODE-edge transient from mode 0 to 1 stopped with "timestep too small" at 12.3 µs, and from mode 1 to 0 its operating point fell back to ngspice's transient op, so neither gave a value. In every other run the operating point converged without that fallback. The drawn core's area, wiring and matching are in `doc/layout.rst`, and the crossing corners, the offset range, the error current and the forced common-mode run in `doc/recorded_runs.rst`.
 
 ## Set-up and test
 
@@ -70,6 +68,6 @@ python3 -m pip install numpy pytest klayout
 make test
 ```
 
-`make test` runs the unit tests, builds the core's GDS (`make layout`, from `layout/core.py` into `build/gds/core.gds`), then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make layout-png` renders `doc/core.png` from the GDS. `make sim` runs the tone, fsk and RSSI benches at typ and prints a table of their figures, and `make BENCH` (for example `make duty CORNER=slow`) runs one bench at one corner.
+`make test` runs the unit tests, builds the core's GDS (`make layout`, from `layout/core.py` into `build/gds/core.gds`), extracts it with `signoff extract`, compares the finger count and width of every drawn device with the schematic (`make fingers`), writes the netlist that the strip simulates (`build/extracted/core_sim.spice`), then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make layout-png` renders `doc/core.png` from the GDS. `make sim` runs the tone, fsk and RSSI benches at typ and prints a table of their figures, and `make BENCH` (for example `make duty CORNER=slow`) runs one bench at one corner.
 
-`make recorded` runs the runs kept outside CI, one by one as `make forced_cm`, `make offset_range`, `make error_current` and `make crossings`, on `runs/recorded.toml`, which adds the crossing corners to the strip's configuration. `make extracted` runs the strip's benches on the extracted core (`runs/extracted.toml`). Their results, failures included, are in `doc/recorded_runs.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and every design failure met on the way, with its cause and fix, is in `doc/failures.rst`.
+`make recorded` runs the runs kept outside CI, one by one as `make forced_cm`, `make offset_range`, `make error_current`, `make crossings` and `make acquire`, on `runs/recorded.toml`, which adds the crossing corners to the strip's configuration (`make acquire` on the strip's own configuration). Their results, failures included, are in `doc/recorded_runs.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and every design failure met on the way, with its cause and fix, is in `doc/failures.rst`.
