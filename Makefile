@@ -50,10 +50,17 @@ unit:
 fingers: build/extracted/core.spice
 	$(PYTHON) -m caylog.fingers core build/extracted/core.spice spice/core.spice spice/gaincell.spice spice/rectifier.spice
 
+# the configurations run side by side, each into its own log, printed whole once all have ended
 signoff: layout build/extracted/core_sim.spice
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:

@@ -26,15 +26,9 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn) v(xdut.xint.capp) v(xdut.xint.capn)
 
-op
-* a transient fallback leaves the loop or the bias unsettled
-if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
-  echo "error: operating point not settled"
-  echo "duty_pct = 0"
-end
 
 tran 50n 125u 0 100n
-* the transient starts from an operating point of its own, so that point is checked too
+* a transient fallback leaves the loop or the bias unsettled at the first point
 if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
   echo "error: transient starts from an unsettled operating point"
   echo "duty_pct = 0"

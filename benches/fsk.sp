@@ -29,19 +29,8 @@ crssiq rssiq 0 2p
 .options maxord=1
 .control
 save v(outi) v(outq) v(xstripi.c7p) v(xstripi.c7n) v(xstripi.vref) v(xstripi.corp) v(xstripi.corn) v(xstripq.c7p) v(xstripq.c7n) v(xstripq.vref) v(xstripq.corp) v(xstripq.corn)
-op
-* a transient fallback leaves the loop or the bias unsettled
-if abs(v(xstripi.c7p) - v(xstripi.c7n)) > 0.05 | v(xstripi.vref) < 0.6 | v(xstripi.vref) > 0.9 | v(xstripi.corp) + v(xstripi.corn) < 1.1
-  echo "error: operating point not settled"
-  echo "symbol_errors = 24"
-end
-* a transient fallback leaves the loop or the bias unsettled
-if abs(v(xstripq.c7p) - v(xstripq.c7n)) > 0.05 | v(xstripq.vref) < 0.6 | v(xstripq.vref) > 0.9 | v(xstripq.corp) + v(xstripq.corn) < 1.1
-  echo "error: operating point not settled"
-  echo "symbol_errors = 24"
-end
 tran 50n 330u 0 100n
-* the transient starts from an operating point of its own, so that point is checked too
+* a transient fallback leaves the loop or the bias unsettled at the first point
 if abs(v(xstripi.c7p)[0] - v(xstripi.c7n)[0]) > 0.05 | v(xstripi.vref)[0] < 0.6 | v(xstripi.vref)[0] > 0.9 | v(xstripi.corp)[0] + v(xstripi.corn)[0] < 1.1
   echo "error: transient starts from an unsettled operating point"
   echo "symbol_errors = 24"

@@ -25,15 +25,9 @@ crssi rssi 0 2p
 .options maxord=1 gminfactor=2
 .control
 save v(rssi) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
-op
-* a transient fallback leaves the loop or the bias unsettled
-if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
-  echo "error: operating point not settled"
-  echo "err_db = 99"
-end
 
 tran 20n 343u 0 100n
-* the transient starts from an operating point of its own, so that point is checked too
+* a transient fallback leaves the loop or the bias unsettled at the first point
 if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
   echo "error: transient starts from an unsettled operating point"
   echo "err_db = 99"

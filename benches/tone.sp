@@ -26,16 +26,8 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.cout) v(xdut.vref) v(xdut.corp) v(xdut.corn) v(xdut.c7p) v(xdut.c7n)
 
-op
-let balance = abs(v(xdut.c7p) - v(xdut.c7n))
-echo "mode 0 cell 7 balance $&balance V"
-* a transient fallback leaves the loop or the bias unsettled
-if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
-  echo "error: operating point not settled"
-  echo "freq_err_pct = 100"
-end
 tran 20n 200u 0 100n
-* the transient starts from an operating point of its own, so that point is checked too
+* a transient fallback leaves the loop or the bias unsettled at the first point
 if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
   echo "error: transient starts from an unsettled operating point"
   echo "freq_err_pct = 100"
@@ -50,14 +42,6 @@ wrdata tone_m0.txt out
 alterparam md=1
 alterparam ftone=5e6
 reset
-op
-let balance = abs(v(xdut.c7p) - v(xdut.c7n))
-echo "mode 1 cell 7 balance $&balance V"
-* a transient fallback leaves the loop or the bias unsettled
-if abs(v(xdut.c7p) - v(xdut.c7n)) > 0.05 | v(xdut.vref) < 0.6 | v(xdut.vref) > 0.9 | v(xdut.corp) + v(xdut.corn) < 1.1
-  echo "error: operating point not settled"
-  echo "freq_err_pct = 100"
-end
 tran 0.5n 4u 0 2n
 if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.vref)[0] > 0.9 | v(xdut.corp)[0] + v(xdut.corn)[0] < 1.1
   echo "error: transient starts from an unsettled operating point"

@@ -133,4 +133,4 @@ The strip on the extracted core
 
 With the core's layout key in the strip's configuration and the tails redrawn, the first whole run (signoff run, Magic's netlist with every dummy) lost the operating point of ac at slow_cold (mode 0), of loop at slow and of rssi_m0 at slow to ngspice's transient op, and stopped rssi_m0 at slow_cold (262 µs) and tone at slow_cold (125 µs) with "timestep too small" at inp. rssi_m0 at slow_cold had stopped at 12.3 µs with the 200 ns step limit of its deck, so its limit is now 100 ns. A second whole run without the 112 dummy transistors, but with the 28 dummy resistors, lost ac, loop and rssi_m0 at slow and duty seed 12 to the transient op, and stopped tone and rssi_m0 at slow_cold again. Short runs of the failing decks without both kinds of dummy (signoff sim with the project's own extraction) went through, and in the third whole run, without both, only ac at slow fell back in mode 0. Scratch op runs of that deck converged with gmin steps of four or five or with a nodeset of the caps at 0.3 V, and the ac deck now carries that nodeset. It reached the operating point at all four corners (signoff sim, ac). The cause inside ngspice is not known. Scratch runs of the rssi_m0 deck at slow_cold with the dummies in place tried other changes. A 1 Ω source (37 µs), abstol of 1e-13 (69 µs), no extracted capacitors, method trap and pivtol of 1e-13 or 1e-14 (12.3 µs) still stopped, and reltol of 1e-4 went through the whole record at about four times the run time. KLU lost the operating point at slow_cold, and second-order gear, on the netlist without dummies, stopped all eight RSSI runs (signoff sim, rssi_m0 and rssi_m1, four corners). pivrel of 1e-4 cut the matrix fill-in at typ by a third, but lost the ac operating point at slow and gave a 33.6° loop margin at slow_cold, so it was not kept.
 
-The strip runs about twice as slowly on the extracted core. In the third whole run rssi_m1 took 858 to 1266 s a corner, fsk 1069 s and rssi_m0 292 to 858 s. The slowest rssi_m0 run, at typ, needs source stepping for its operating point and then factors a matrix with about twice the fill-in of the other corners. The acquisition rows, which are pending, run at typ and slow_cold in CI and at slow and fast in ``make acquire``.
+The strip runs about twice as slowly on the extracted core. In the third whole run rssi_m1 took 858 to 1266 s a corner, fsk 1069 s and rssi_m0 292 to 858 s. The slowest rssi_m0 run, at typ, needs source stepping for its operating point and then factors a matrix with about twice the fill-in of the other corners. The acquisition rows, which are pending, run at typ and slow_cold in CI and at slow and fast in ``make acquire``. CI on a clean clone of c388c8e then took 2096 s, of which 2031 s went to ``signoff run signoff/caylog.toml``, whose last run, fsk, only started after about 990 s because signoff takes the rows in the order of the locked limits. The RSSI, duty, tone and fsk decks have since dropped the separate ``op`` that each ran before its transient, since the transient finds the same operating point again and the decks check it at the first time point, and ``make test`` runs the two configurations side by side.
