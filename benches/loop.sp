@@ -83,7 +83,9 @@ foreach mode 0 1
   let phase = 180 / pi * cph(loopgain)
   meas ac fcross when magnitude=0 fall=1
   meas ac phase_cross find phase at=fcross
+  * margin wrapped into -180 to 180 deg, so that a loop turned positive reads negative
   let margin = 180 + phase_cross
+  let margin = margin - 360 * floor((margin + 180) / 360)
   echo "mode $mode crossing $&fcross Hz margin $&margin deg"
   set margin_$mode = "$&margin"
 end
