@@ -26,7 +26,8 @@ crssii rssii 0 2p
 crssiq rssiq 0 2p
 
 * first-order gear, as in the tone and duty benches
-.options maxord=1
+* klu, because sparse 1.3 spent most of a run factoring the matrix with the extracted core
+.options maxord=1 klu
 .control
 save v(outi) v(outq) v(xstripi.c7p) v(xstripi.c7n) v(xstripi.vref) v(xstripi.corp) v(xstripi.corn) v(xstripq.c7p) v(xstripq.c7n) v(xstripq.vref) v(xstripq.corp) v(xstripq.corn)
 tran 50n 330u 0 100n
