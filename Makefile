@@ -3,10 +3,10 @@ SIGNOFF ?= signoff
 CONFIG ?= signoff/caylog.toml
 CORNER ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac cascade noise rssi_m0 rssi_m1 supply tone fsk duty loop startup
+BENCHES := ac cascade noise rssi_m0 rssi_m1 supply tone fsk duty loop startup model
 MAIN := tone fsk rssi_m0 rssi_m1
 
-.PHONY: all sim test unit fingers signoff pending stimulus lock layout layout-png $(BENCHES) recorded crossings offset_range error_current forced_cm acquire
+.PHONY: all sim test unit fingers signoff pending stimulus lock layout layout-png plots $(BENCHES) recorded crossings offset_range error_current forced_cm acquire
 
 all: sim
 
@@ -42,6 +42,10 @@ build/extracted/core_sim.spice: build/extracted/core.spice caylog/dummies.py
 
 layout-png: build/gds/core.gds
 	$(PYTHON) layout/core.py $< --png doc/core.png
+
+# the datasheet's curves, from the run folders of the last signoff run of the strip
+plots:
+	$(PYTHON) -m caylog.plots build/signoff/caylog/spec doc
 
 unit:
 	$(PYTHON) -m pytest -q tests
