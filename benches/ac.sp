@@ -35,6 +35,14 @@ foreach mode 0 1
   end
   ac dec 40 100 200meg
   let gain = db((v(xdut.c7p) - v(xdut.c7n)) / (v(inp) - v(inn)))
+  * gain curves for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  if $mode = 0
+    wrdata ac_m0.txt gain
+  else
+    wrdata ac_m1.txt gain
+  end
   if $mode = 0
     meas ac gain_m0_db find gain at=200k
     meas ac peak_m0_db max gain

@@ -24,7 +24,7 @@ crssi rssi 0 2p
 * a 200 ns step limit stalled at slow_cold in the same way, so the step is held to 100 ns.
 .options maxord=1 gminfactor=2
 .control
-save v(rssi) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
+save v(rssi) v(out) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
 
 tran 20n 343u 0 100n
 * a transient fallback leaves the loop or the bias unsettled at the first point
@@ -33,8 +33,9 @@ if abs(v(xdut.c7p)[0] - v(xdut.c7n)[0]) > 0.05 | v(xdut.vref)[0] < 0.6 | v(xdut.
   echo "err_db = 99"
 end
 let rssi = v(rssi)
+let out = v(out)
 set wr_singlescale
 set wr_vecnames
-wrdata rssi_m0.txt rssi
+wrdata rssi_m0.txt rssi out
 .endc
 .end

@@ -25,15 +25,33 @@ def figure(name, value):
 
 
 def rssi(mode):
-    table = read_table(folder() / f"rssi_{mode}.txt", ["rssi"])
+    table = read_table(folder() / f"rssi_{mode}.txt", ["rssi", "out"] if mode == "m0" else ["rssi"])
     steps = stimulus.rssi_schedule(mode)
     averages = [window_average(table["scale"], table["rssi"], *step["window"]) for step in steps]
     levels = [20 * math.log10(step["level_mv"]) for step in steps]
     slope, _, error = measure.rssi_line(levels, averages)
     for step, average in zip(steps, averages):
         print(f"level {step['level_mv']:8.3f} mV  rssi {average:.5f} V")
+    if mode == "m0":
+        duty_by_level(table, steps)
     figure("err_db", error)
     figure("slope_mv_db", slope * 1e3)
+
+
+def duty_by_level(table, steps):
+    """OUT's duty over each level's averaging window, for the datasheet's curve; a level
+    where it cannot be measured is written as nan and said so."""
+    t, out = table["scale"], table["out"]
+    level = 0.5 * (out.max() + out.min())
+    rows = []
+    for step in steps:
+        try:
+            duty = 100 * measure.duty_cycle(t, out, level, *step["window"])
+        except WaveError as error:
+            print(f"level {step['level_mv']:8.3f} mV  duty not measured: {error}")
+            duty = float("nan")
+        rows.append(f"{step['level_mv']:.6g} {duty:.6g}")
+    (folder() / "rssi_m0_duty.txt").write_text("# level_mv duty_pct\n" + "\n".join(rows) + "\n")
 
 
 def tone(frequencies):

@@ -66,3 +66,35 @@ def test_post_duty_missing_column(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write(tmp_path / "duty.txt", "time out c7", [(0, 0, 0), (1e-6, 1.2, 0.3), (2e-6, 0, -0.3)])
     assert post.main(["duty"]) == 1
+
+
+def rssi_m0_record(path, toggles=True):
+    t = np.linspace(0, stimulus.rssi_stop("m0") + 1e-6, 400001)
+    level_db = np.full_like(t, 20 * np.log10(stimulus.RSSI_LEVELS_MV[0]))
+    duty = np.full_like(t, 0.3)
+    for step in stimulus.rssi_schedule("m0"):
+        level_db[t >= step["start"]] = 20 * np.log10(step["level_mv"])
+        duty[t >= step["start"]] = 0.3 if step["level_mv"] < 10 else 0.6
+    phase = (t * 160e3) % 1.0
+    out = np.where(phase < duty, 1.2, 0.0) if toggles else np.zeros_like(t)
+    write(path, "time rssi out", zip(t, 0.2 + 0.004 * level_db, out))
+
+
+def test_post_rssi_m0_duty_by_level(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rssi_m0_record(tmp_path / "rssi_m0.txt")
+    assert post.main(["rssi_m0"]) == 0
+    rows = np.loadtxt(tmp_path / "rssi_m0_duty.txt", comments="#")
+    assert len(rows) == len(stimulus.RSSI_LEVELS_MV)
+    for level, duty in rows:
+        assert duty == pytest.approx(30.0 if level < 10 else 60.0, abs=0.5)
+    assert float(figures_of(capsys.readouterr().out)["slope_mv_db"]) == pytest.approx(4.0, rel=1e-3)
+
+
+def test_post_rssi_m0_duty_without_toggles(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rssi_m0_record(tmp_path / "rssi_m0.txt", toggles=False)
+    assert post.main(["rssi_m0"]) == 0
+    rows = np.loadtxt(tmp_path / "rssi_m0_duty.txt", comments="#")
+    assert np.all(np.isnan(rows[:, 1]))
+    assert "duty not measured" in capsys.readouterr().out
