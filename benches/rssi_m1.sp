@@ -20,7 +20,8 @@ crssi rssi 0 2p
 
 * first-order gear, because second order stalled with "timestep too small" at inp near
 * random zero crossings of the input
-.options maxord=1
+* klu, because sparse 1.3 spent most of a run factoring the matrix with the extracted core
+.options maxord=1 klu
 .control
 save v(rssi) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
 
