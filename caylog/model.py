@@ -188,7 +188,7 @@ def spice(folder, deck):
 
 
 def strip_point(text):
-    """Common modes and rssi level that the strip deck prints for each mode."""
+    """Common modes and rssi level that the ac deck prints for each mode."""
     points = {}
     for line in text.splitlines():
         words = line.split()
@@ -196,9 +196,9 @@ def strip_point(text):
             try:
                 points[int(words[1])] = {"cellcm": float(words[3]), "frontcm": float(words[5]), "rsum": float(words[7])}
             except ValueError:
-                raise ModelError(f"the strip deck printed an unreadable point: {line}") from None
+                raise ModelError(f"the ac deck printed an unreadable point: {line}") from None
     if sorted(points) != [0, 1]:
-        raise ModelError("the strip deck printed no operating point for one mode")
+        raise ModelError("the ac deck printed no operating point for one mode")
     return points
 
 
@@ -206,9 +206,11 @@ def characterise(folder):
     """Parameters of both modes from the strip and the block decks."""
     levels = stimulus.rssi_amplitude_pwl(STAIRCASE, LEVELS_MV)
     (folder / "amplitude.inc").write_text(stimulus.pwl_source("vamp", "amplitude", levels))
-    deck = (ROOT / "model/strip.sp").read_text().replace("{stop}", f"{stimulus.rssi_stop(STAIRCASE, LEVELS_MV):.6g}")
-    (folder / "strip.sp").write_text(deck)
-    points = strip_point(spice(folder, "strip.sp"))
+    deck = (ROOT / "model/staircase.sp").read_text().replace("{stop}", f"{stimulus.rssi_stop(STAIRCASE, LEVELS_MV):.6g}")
+    (folder / "staircase.sp").write_text(deck)
+    spice(folder, "staircase.sp")
+    shutil.copy(ROOT / "model/ac.sp", folder / "ac.sp")
+    points = strip_point(spice(folder, "ac.sp"))
 
     # the comparator is driven with cell 7's swing at the top of the staircase
     table = read_table(folder / "staircase.txt", ["c7"])
@@ -314,7 +316,7 @@ def model_runs(folder):
 
 
 def transistor_staircase(folder):
-    table = read_table(folder / "staircase.txt", ["vin", "c7", "rssiv", "outv"])
+    table = read_table(folder / "staircase.txt", ["c7", "rssiv", "outv"])
     averages, steps = staircase(table["scale"], table["rssiv"], LEVELS_MV)
     levels_db = [20 * math.log10(level) for level in LEVELS_MV]
     slope, _, error = measure.rssi_line(levels_db, averages)
