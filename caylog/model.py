@@ -34,7 +34,6 @@ SWEEP_LEVELS = 81
 DELAY_RANGE_MV = (0.3, 300.0)
 SWEEPS = {
     1: {"step_ns": 0.5, "tone_hz": 5e6, "settle_ns": 3000.0, "periods": 3},
-    0: {"step_ns": 2.0, "tone_hz": 160e3, "settle_ns": 12500.0, "periods": 2},
 }
 FSK_STEP_NS = 2.0
 
@@ -358,11 +357,9 @@ def main():
         figure("slope_model_mv_db", slope_model * 1e3)
         figure("slope_err_pct", slope_error(slope_model, slope_tr))
 
-        for mode in (0, 1):
-            rows = sweeps[mode]
-            inside = (rows[:, 1] >= DELAY_RANGE_MV[0] * (1 - 1e-6)) & (rows[:, 1] <= DELAY_RANGE_MV[1] * (1 + 1e-6))
-            _, _, error = measure.rssi_line(20 * np.log10(rows[inside, 1]), rows[inside, 2])
-            figure(f"law_err_model_m{mode}_db", error)
+        inside = (wide[:, 1] >= DELAY_RANGE_MV[0] * (1 - 1e-6)) & (wide[:, 1] <= DELAY_RANGE_MV[1] * (1 + 1e-6))
+        _, _, error = measure.rssi_line(20 * np.log10(wide[inside, 1]), wide[inside, 2])
+        figure("law_err_model_db", error)
 
         figure("gd_var_ns", delay_spread(wide[:, 1], wide[:, 3], *DELAY_RANGE_MV))
 
