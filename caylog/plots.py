@@ -61,53 +61,43 @@ def plots(results, folder):
         plt.close(fig)
         written.append(path)
 
-    fig, axes = plt.subplots(1, 2, figsize=(7.5, 3.0), sharey=True)
-    for axis, mode, title in zip(axes, ["m1", "m0"], ["mode 1, 5 MHz", "mode 0, 160 kHz"]):
+    def two_modes(curves, titles, xlabel, ylabel, name, marker):
+        fig, axes = plt.subplots(1, 2, figsize=(7.5, 3.0), sharey=True)
+        for axis, curve, title in zip(axes, curves, titles):
+            for corner in CORNERS:
+                x, y = curve(corner)
+                axis.semilogx(x, y, STYLE[corner], marker=marker, label=corner)
+            axis.set_title(title, fontsize=9)
+            axis.set_xlabel(xlabel)
+            axis.grid(True, which="both", alpha=0.3)
+        axes[0].set_ylabel(ylabel)
+        axes[0].legend(fontsize=7)
+        save(fig, name)
+
+    two_modes([lambda corner: rssi_levels(results, "m1", corner), lambda corner: rssi_levels(results, "m0", corner)],
+              ["mode 1, 5 MHz", "mode 0, 160 kHz"], "input, mV peak differential", "RSSI, V", "rssi.png", ".")
+
+    def one_panel(curve, title, ylabel, name, marker, shade):
+        fig, axis = plt.subplots(figsize=(4.5, 3.0))
         for corner in CORNERS:
-            levels, values = rssi_levels(results, mode, corner)
-            axis.semilogx(levels, values, STYLE[corner], marker=".", label=corner)
-        axis.set_title(title, fontsize=9)
+            x, y = curve(corner)
+            axis.semilogx(x, y, STYLE[corner], marker=marker, label=corner)
+        shade(axis)
         axis.set_xlabel("input, mV peak differential")
-        axis.grid(True, which="both", alpha=0.3)
-    axes[0].set_ylabel("RSSI, V")
-    axes[0].legend(fontsize=7)
-    save(fig, "rssi.png")
-
-    fig, axis = plt.subplots(figsize=(4.5, 3.0))
-    for corner in CORNERS:
-        levels, duty = duty_levels(results, corner)
-        axis.semilogx(levels, duty, STYLE[corner], marker=".", label=corner)
-    axis.axhspan(45, 55, color="0.9", zorder=0)
-    axis.set_xlabel("input, mV peak differential")
-    axis.set_ylabel("OUT duty, %")
-    axis.set_title("mode 0, 160 kHz", fontsize=9)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7)
-    save(fig, "duty.png")
-
-    fig, axes = plt.subplots(1, 2, figsize=(7.5, 3.0), sharey=True)
-    for axis, mode, title in zip(axes, [1, 0], ["mode 1", "mode 0"]):
-        for corner in CORNERS:
-            frequency, gain = gain_curve(results, mode, corner)
-            axis.semilogx(frequency, gain, STYLE[corner], label=corner)
+        axis.set_ylabel(ylabel)
         axis.set_title(title, fontsize=9)
-        axis.set_xlabel("frequency, Hz")
         axis.grid(True, which="both", alpha=0.3)
-    axes[0].set_ylabel("gain to cell 7, dB")
-    axes[0].legend(fontsize=7)
-    save(fig, "gain.png")
+        axis.legend(fontsize=7)
+        save(fig, name)
 
-    fig, axis = plt.subplots(figsize=(4.5, 3.0))
-    for corner in CORNERS:
-        levels, delay = model_delay(results, corner)
-        axis.semilogx(levels, delay, STYLE[corner], label=corner)
-    axis.axvspan(0.3, 300, color="0.93", zorder=0)
-    axis.set_xlabel("input, mV peak differential")
-    axis.set_ylabel("delay to OUT, ns")
-    axis.set_title("model, mode 1, 5 MHz", fontsize=9)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7)
-    save(fig, "group_delay.png")
+    one_panel(lambda corner: duty_levels(results, corner), "mode 0, 160 kHz", "OUT duty, %", "duty.png", ".",
+              lambda axis: axis.axhspan(45, 55, color="0.9", zorder=0))
+
+    two_modes([lambda corner: gain_curve(results, 1, corner), lambda corner: gain_curve(results, 0, corner)],
+              ["mode 1", "mode 0"], "frequency, Hz", "gain to cell 7, dB", "gain.png", None)
+
+    one_panel(lambda corner: model_delay(results, corner), "model, mode 1, 5 MHz", "delay to OUT, ns",
+              "group_delay.png", None, lambda axis: axis.axvspan(0.3, 300, color="0.93", zorder=0))
     return written
 
 

@@ -22,13 +22,12 @@ module caylog #(
   real rssi_pole_hz [0:1], law_droop [0:1];
   real tap_ratio;
 
-  // rectifier laws: current against differential input, at the input and at the cell common mode
-  real law_span;
-  real input_law0 [0:POINTS-1], input_law1 [0:POINTS-1], cell_law0 [0:POINTS-1], cell_law1 [0:POINTS-1];
-
-  // rssi against the rectifier current above its standing value
-  real rssi_span [0:1];
-  real rssi_table0 [0:POINTS-1], rssi_table1 [0:POINTS-1];
+  // tables on an even grid, one after another for each mode: the rectifier law (current against
+  // differential input) at the input and at the cells' common mode over -law_span to +law_span,
+  // and the rssi against the rectified current above standing over 0 to rssi_span
+  localparam int INPUT_LAW = 0, CELL_LAW = 2 * POINTS, RSSI_TABLE = 4 * POINTS;
+  real tables [0:6*POINTS-1];
+  real law_span, rssi_span [0:1];
 
   // per-step factors, worked out once the parameters are read
   real diff_step [0:1], cell_step [0:1], rssi_step [0:1], loop_step [0:1], standing [0:1];
@@ -43,38 +42,24 @@ module caylog #(
   logic started = 1'b0;
   int m;
 
-  // tables on an even grid: laws over -law_span to +law_span, rssi over 0 to rssi_span
-  function real input_law(input real x, input int k);
-    real place;
+  function real lookup(input real place, input int base);
     int index;
-    place = (x + law_span) * law_scale;
     if (place < 0.0) place = 0.0;
     if (place > POINTS - 1.000001) place = POINTS - 1.000001;
     index = $rtoi(place);
-    input_law = k ? input_law1[index] + (place - index) * (input_law1[index + 1] - input_law1[index])
-                  : input_law0[index] + (place - index) * (input_law0[index + 1] - input_law0[index]);
+    lookup = tables[base + index] + (place - index) * (tables[base + index + 1] - tables[base + index]);
+  endfunction
+
+  function real input_law(input real x, input int k);
+    input_law = lookup((x + law_span) * law_scale, INPUT_LAW + k * POINTS);
   endfunction
 
   function real cell_law(input real x, input int k);
-    real place;
-    int index;
-    place = (x + law_span) * law_scale;
-    if (place < 0.0) place = 0.0;
-    if (place > POINTS - 1.000001) place = POINTS - 1.000001;
-    index = $rtoi(place);
-    cell_law = k ? cell_law1[index] + (place - index) * (cell_law1[index + 1] - cell_law1[index])
-                 : cell_law0[index] + (place - index) * (cell_law0[index + 1] - cell_law0[index]);
+    cell_law = lookup((x + law_span) * law_scale, CELL_LAW + k * POINTS);
   endfunction
 
   function real rssi_of(input real x, input int k);
-    real place;
-    int index;
-    place = x * rssi_scale[k];
-    if (place < 0.0) place = 0.0;
-    if (place > POINTS - 1.000001) place = POINTS - 1.000001;
-    index = $rtoi(place);
-    rssi_of = k ? rssi_table1[index] + (place - index) * (rssi_table1[index + 1] - rssi_table1[index])
-                : rssi_table0[index] + (place - index) * (rssi_table0[index + 1] - rssi_table0[index]);
+    rssi_of = lookup(x * rssi_scale[k], RSSI_TABLE + k * POINTS);
   endfunction
 
   // parameters of one corner from python3 -m caylog.model, in the file given by +params=FILE
@@ -103,9 +88,9 @@ module caylog #(
         else if (key == "rssi_span") begin got = $fscanf(file, "%f", value); rssi_span[k] = value; end
         else if (key == "tap_ratio") begin got = $fscanf(file, "%f", value); tap_ratio = value; end
         else if (key == "law_span") begin got = $fscanf(file, "%f", value); law_span = value; end
-        else if (key == "law_input") for (i = 0; i < POINTS; i++) begin got = $fscanf(file, "%f", value); if (k) input_law1[i] = value; else input_law0[i] = value; end
-        else if (key == "law_cell") for (i = 0; i < POINTS; i++) begin got = $fscanf(file, "%f", value); if (k) cell_law1[i] = value; else cell_law0[i] = value; end
-        else if (key == "rssi_table") for (i = 0; i < POINTS; i++) begin got = $fscanf(file, "%f", value); if (k) rssi_table1[i] = value; else rssi_table0[i] = value; end
+        else if (key == "law_input") for (i = 0; i < POINTS; i++) begin got = $fscanf(file, "%f", value); tables[INPUT_LAW + k * POINTS + i] = value; end
+        else if (key == "law_cell") for (i = 0; i < POINTS; i++) begin got = $fscanf(file, "%f", value); tables[CELL_LAW + k * POINTS + i] = value; end
+        else if (key == "rssi_table") for (i = 0; i < POINTS; i++) begin got = $fscanf(file, "%f", value); tables[RSSI_TABLE + k * POINTS + i] = value; end
         else $fatal(1, "model: unknown parameter %s", key);
         if (got != 1) $fatal(1, "model: parameter %s %0d short", key, k);
       end
