@@ -134,3 +134,26 @@ The strip on the extracted core
 With the core's layout key in the strip's configuration and the tails redrawn, the first whole run (signoff run, Magic's netlist with every dummy) lost the operating point of ac at slow_cold (mode 0), of loop at slow and of rssi_m0 at slow to ngspice's transient op, and stopped rssi_m0 at slow_cold (262 µs) and tone at slow_cold (125 µs) with "timestep too small" at inp. rssi_m0 at slow_cold had stopped at 12.3 µs with the 200 ns step limit of its deck, so its limit is now 100 ns. A second whole run without the 112 dummy transistors, but with the 28 dummy resistors, lost ac, loop and rssi_m0 at slow and duty seed 12 to the transient op, and stopped tone and rssi_m0 at slow_cold again. Short runs of the failing decks without both kinds of dummy (signoff sim with the project's own extraction) went through, and in the third whole run, without both, only ac at slow fell back in mode 0. Scratch op runs of that deck converged with gmin steps of four or five or with a nodeset of the caps at 0.3 V, and the ac deck now carries that nodeset. It reached the operating point at all four corners (signoff sim, ac). The cause inside ngspice is not known. Scratch runs of the rssi_m0 deck at slow_cold with the dummies in place tried other changes. A 1 Ω source (37 µs), abstol of 1e-13 (69 µs), no extracted capacitors, method trap and pivtol of 1e-13 or 1e-14 (12.3 µs) still stopped, and reltol of 1e-4 went through the whole record at about four times the run time. KLU lost the operating point at slow_cold, and second-order gear, on the netlist without dummies, stopped all eight RSSI runs (signoff sim, rssi_m0 and rssi_m1, four corners). pivrel of 1e-4 cut the matrix fill-in at typ by a third, but lost the ac operating point at slow and gave a 33.6° loop margin at slow_cold, so it was not kept.
 
 The strip runs about twice as slowly on the extracted core. In the third whole run rssi_m1 took 858 to 1266 s a corner, fsk 1069 s and rssi_m0 292 to 858 s. The slowest rssi_m0 run, at typ, needs source stepping for its operating point and then factors a matrix with about twice the fill-in of the other corners. The acquisition rows, which are pending, run at typ and slow_cold in CI and at slow and fast in ``make acquire``. CI on a clean clone of c388c8e then took 2096 s, of which 2031 s went to ``signoff run signoff/caylog.toml``, whose last run, fsk, only started after about 990 s because signoff takes the rows in the order of the locked limits. The RSSI, duty, tone and fsk decks have since dropped the separate ``op`` that each ran before its transient, since the transient finds the same operating point again and the decks check it at the first time point, and ``make test`` runs the two configurations side by side.
+
+Run time on the extracted core
+------------------------------
+
+CI on a clean clone of bbfd12b took 2076 s. Scratch runs of the duty deck at typ (seed 0) with ngspice's statistics printed took 218 s, of which 127 s went to factoring the matrix and 77 s to loading the devices. With all 1,108 coupling capacitors between signal nets of the extracted core moved to ground the factoring took 24 s, and with only the 535 below 0.1 fF moved it took 108 s, so the fill-in comes from the larger couplings. Neither was kept, because both change the extracted netlist. KLU ran the same deck in 69 s (3 s of factoring) and gave the same duty to within 0.001 %, but at slow_cold it lost the mode 1 operating point of the ac and loop decks to ngspice's transient op and stopped the tone and rssi_m0 transients with "timestep too small" at inp (signoff sim, slow_cold). The duty and fsk decks, which run only at typ, now use KLU, after the 20 duty seeds gave 47.27 to 52.58 % as with Sparse and fsk gave no symbol error in 669 s against 1171 s (signoff sim, typ, both with other runs on the machine). The rssi_m1 deck uses it too, because it ran through at all four corners with it and gave errors of 0.30, 0.26, 0.38 and 0.32 dB at typ, slow, fast and slow_cold against 0.30, 0.25, 0.37 and 0.34 dB with Sparse, with the same slopes to 0.01 mV/dB (signoff sim, rssi_m1). Every other deck keeps Sparse.
+
+A netlist with the 189 parallel fingers of the extracted core joined into one device of ng fingers each, as LVS sees them, ran 25 % faster and gave the same drain current to 1e-9 in a DC sweep. The kit's model however gives four 1 µm fingers as one device 16 % less gate capacitance at 100 MHz than as four devices, and the extracted cascade rose from 30.5 to 34.3 MHz at typ, so the strip keeps Magic's separate fingers.
+
+Loop margin of a positive loop
+------------------------------
+
+The first run of the planted fault with the correction gates crossed gave a loop margin of 265.9° at typ, a pass, because the loop bench took 180° plus the loop gain's phase at the crossing (+86° for the positive loop) without wrapping it. The bench now wraps the margin into −180° to 180°, and reads −94.1° with the fault and 85.9° without it (signoff sim loop, typ, schematic of the patched copy and of the strip, extracted core).
+
+The model's first runs
+----------------------
+
+The first comparator fixture drove the comparator with a sine of cell 7's swing. At 160 kHz in mode 0 its rising edges came 30 ns after the sine's zero crossing and its falling edges 17 ns before, which is the comparator's offset at that slow slope and not its delay. The fixture now drives a pulse with the edge of a cell's pole and averages the delays of both edges.
+
+The first model burst gave 15 symbol errors, with the Q channel stuck high. The model takes its operating point at its first step by setting the correction to the input it sees, and the testbench set its inputs only at that same step, so the Q model read an input of zero. The inputs now take their time-zero values before the first step, and the burst decodes every symbol, as the transistor burst does with its operating point.
+
+The model's first deck of the strip ran its ac and its staircase in one circuit, with the staircase's behavioural sources in series with the ac sources. At slow its mode 0 operating point fell back to ngspice's transient op, while the ac bench, which has plain sources, reaches it at every corner. The ac and the staircase now run as two decks, each with the sources and options of the bench it follows (ac and rssi_m1).
+
+The first four-level transistor staircase settled 2 µs a level at 1 MHz in mode 1, 2.6 time constants of the RSSI load, so each 20 dB step of the staircase was read about 6 mV short, and the slope error came to 4.7 % at typ. Each level now settles 4 µs. The rectifier law is taken with its output at the RSSI node's resting voltage, and at 0.4 V above it a rectifier gives 2 % less current (typ), so the model lets the rectified current droop with the load's voltage. The rssi load's first sweep ran to 480 µA, far past its saturation, which made that droop read 3.5 times too small, and the sweep now spans about twice the rectifiers' full scale.
