@@ -361,6 +361,8 @@ def main():
         _, _, error = measure.rssi_line(20 * np.log10(wide[inside, 1]), wide[inside, 2])
         figure("law_err_model_db", error)
 
+        for level, rssi, delay in wide[::10, 1:4]:
+            print(f"level {level:9.4f} mV  rssi {rssi:.5f} V  delay {delay:.3f} ns  (model, 5 MHz)")
         figure("gd_var_ns", delay_spread(wide[:, 1], wide[:, 3], *DELAY_RANGE_MV))
 
         sent = stimulus.fsk_symbols()
