@@ -21,7 +21,8 @@ cout out 0 10f
 crssi rssi 0 2p
 
 * first-order gear, as in the tone and duty benches
-.options maxord=1
+* klu, because sparse 1.3 spent most of a run factoring the matrix with the extracted core
+.options maxord=1 klu
 .control
 set wr_singlescale
 set wr_vecnames
