@@ -170,20 +170,39 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def run(command, folder, log):
+UNSETTLED = "operating point not settled"
+
+
+def run(command, folder, log, unsettled=False):
+    """The log of a command, which must exit cleanly and print no error; with unsettled, the
+    decks' own reports of an unsettled operating point are passed on in the log."""
     with open(folder / log, "w") as handle:
         done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise ModelError(f"{' '.join(map(str, command))} exited with {done.returncode}, see {folder / log}")
     text = (folder / log).read_text()
     for line in text.splitlines():
+        if unsettled and line.startswith("error:") and UNSETTLED in line:
+            continue
         if line.startswith("error:") or "simulation(s) aborted" in line or "Timestep too small" in line:
             raise ModelError(f"{command[0]}: {line.strip()} ({folder / log})")
     return text
 
 
-def spice(folder, deck):
-    return run(["ngspice", "-b", deck], folder, Path(deck).stem + ".log")
+def spice(folder, deck, unsettled=False):
+    return run(["ngspice", "-b", deck], folder, Path(deck).stem + ".log", unsettled)
+
+
+def unsettled_modes(text, mode=None):
+    """Modes whose operating point a deck reported as not settled."""
+    found = set()
+    for line in text.splitlines():
+        if line.startswith("error:") and UNSETTLED in line:
+            words = line.split()
+            found.add(int(words[words.index("mode") + 1]) if "mode" in words else mode)
+    if None in found:
+        raise ModelError("a deck reported an unsettled operating point without its mode")
+    return found
 
 
 def strip_point(text):
@@ -207,9 +226,13 @@ def characterise(folder):
     (folder / "amplitude.inc").write_text(stimulus.pwl_source("vamp", "amplitude", levels))
     deck = (ROOT / "model/staircase.sp").read_text().replace("{stop}", f"{stimulus.rssi_stop(STAIRCASE, LEVELS_MV):.6g}")
     (folder / "staircase.sp").write_text(deck)
-    spice(folder, "staircase.sp")
+    unsettled = unsettled_modes(spice(folder, "staircase.sp", unsettled=True), mode=1)
     shutil.copy(ROOT / "model/ac.sp", folder / "ac.sp")
-    points = strip_point(spice(folder, "ac.sp"))
+    text = spice(folder, "ac.sp", unsettled=True)
+    unsettled |= unsettled_modes(text)
+    points = strip_point(text)
+    if 1 in unsettled:
+        return {}, points, unsettled
 
     # the comparator is driven with cell 7's swing at the top of the staircase
     table = read_table(folder / "staircase.txt", ["c7"])
@@ -218,7 +241,7 @@ def characterise(folder):
     drive = float(np.max(np.abs(table["c7"][inside])))
 
     params = {}
-    for mode in (0, 1):
+    for mode in sorted({0, 1} - unsettled):
         table = read_table(folder / f"ac_m{mode}.txt", ["whole", "front"])
         f, whole, front = table["scale"], table["whole"], table["front"]
         mid = MIDBAND_HZ[mode]
@@ -234,8 +257,9 @@ def characterise(folder):
         (folder / "params.inc").write_text(
             f".param md={mode} cellcm={point['cellcm']:.6g} rsum={point['rsum']:.6g} rsumhigh={point['rsum'] + RSUM_RISE:.6g} "
             f"span={span:.6g} swing={drive:.6g} tone={COMPARE_TONE_HZ[mode]:.6g} edge={edge:.6g}\n")
-        shutil.copy(ROOT / "model/blocks.sp", folder / "blocks.sp")
-        spice(folder, "blocks.sp")
+        for deck in ("blocks.sp", "compare.sp"):
+            shutil.copy(ROOT / "model" / deck, folder / deck)
+            spice(folder, deck)
         for name in ("laws", "rssi_dc", "rssi_ac", "compare"):
             (folder / f"{name}.txt").replace(folder / f"{name}_m{mode}.txt")
         laws = read_table(folder / f"laws_m{mode}.txt", ["cell", "front", "lawin", "lawcell", "lawhigh"])
@@ -266,7 +290,7 @@ def characterise(folder):
             "law_cell": laws["lawcell"],
             "rssi_table": np.interp(np.linspace(0, 1, POINTS), rssi_dc["scale"], rssi_dc["rssi"]),
         }
-    return params, points
+    return params, points, unsettled
 
 
 def write_params(path, params):
@@ -294,7 +318,7 @@ def model_sweep(folder, name, mode, step_ns, tone_hz, first_db, step_db, levels,
     return rows
 
 
-def model_runs(folder):
+def model_runs(folder, burst=True):
     sources = [str(ROOT / "model/caylog.sv"), str(ROOT / "model/caylog_tb.sv")]
     results = {}
     for mode, plan in SWEEPS.items():
@@ -305,6 +329,8 @@ def model_runs(folder):
                                        20 * math.log10(LEVELS_MV[0]), 20.0, len(LEVELS_MV), 1e9 * plan["first"],
                                        plan["periods"])
 
+    if not burst:
+        return results, None
     phase = stimulus.fsk_phase_pwl()
     (folder / "fsk_phase.txt").write_text("".join(f"{t:.9e} {p:.9e}\n" for t, p in phase))
     run(["iverilog", "-g2012", "-o", "fsk.vvp", '-Pcaylog_tb.RUN="burst"', "-Pcaylog_tb.MODE=0",
@@ -333,9 +359,18 @@ def main():
                 shutil.copy(source, folder / name)
         shutil.copy(ROOT / "spice/caylog.spice", folder / "caylog.spice")
 
-        params, points = characterise(folder)
+        params, points, unsettled = characterise(folder)
+        # a mode whose operating point is not settled is not modelled, and its figures read as
+        # misses, as the benches' do; signoff would void the whole run on an error line
+        for mode in sorted(unsettled):
+            print(f"mode {mode} not modelled: {UNSETTLED} in the strip's decks")
+        if 1 in unsettled:
+            figure("slope_err_pct", 100)
+            figure("gd_var_ns", 99)
+            figure("symbol_errors_model", stimulus.FSK_SYMBOLS)
+            return 0
         write_params(folder / "params.txt", params)
-        for mode in (0, 1):
+        for mode in sorted(params):
             values = params[mode]
             print(f"mode {mode}: differencing stage {values['diff_gain']:.3f}, pole {values['diff_pole_hz'] / 1e6:.1f} MHz, "
                   f"limit {values['diff_limit']:.3f} V; cell {values['cell_gain']:.3f}, pole {values['cell_pole_hz'] / 1e6:.1f} MHz, "
@@ -343,7 +378,7 @@ def main():
                   f"comparator {values['compare_ns']:.2f} ns; rssi pole {values['rssi_pole_hz'] / 1e3:.1f} kHz")
 
         slope_tr, error_tr, averages = transistor_staircase(folder)
-        sweeps, burst = model_runs(folder)
+        sweeps, burst = model_runs(folder, 0 in params)
 
         wide, short = sweeps[1], sweeps["staircase"]
         if np.max(np.abs(short[:, 1] / np.array(LEVELS_MV) - 1)) > 1e-3:
@@ -366,6 +401,9 @@ def main():
         figure("gd_var_ns", delay_spread(wide[:, 1], wide[:, 3], *DELAY_RANGE_MV))
 
         sent = stimulus.fsk_symbols()
+        if burst is None:
+            figure("symbol_errors_model", len(sent))
+            return 0
         decided = fsk.decide(burst[:, 0], burst[:, 1], burst[:, 2], 0.5, stimulus.FSK_LEAD,
                              1 / stimulus.FSK_BAUD, len(sent), stimulus.FSK_TONES)
         print("sent    " + " ".join(map(str, sent)))

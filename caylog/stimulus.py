@@ -10,7 +10,7 @@ RSSI_LEVELS_MV = [0.3 * 10 ** (step * 5 / 20) for step in range(13)]
 RSSI_PLAN = {
     "m1": {"frequency": 5e6, "settle": 2e-6, "first": 4e-6, "periods": 3, "lead": 2e-6},
     "m0": {"frequency": 160e3, "settle": 12.5e-6, "first": 25e-6, "periods": 2, "lead": 5e-6},
-    "model": {"frequency": 1e6, "settle": 4e-6, "first": 4e-6, "periods": 2, "lead": 2e-6},
+    "model": {"frequency": 500e3, "settle": 4e-6, "first": 4e-6, "periods": 1, "lead": 2e-6},
 }
 
 FSK_TONES = [-160e3, -80e3, 80e3, 160e3]

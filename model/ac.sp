@@ -38,7 +38,7 @@ foreach mode 0 1
   let d1cm = 0.5 * (v(xdut.d1p) + v(xdut.d1n))
   let rsum = v(xdut.rsum)
   echo "point $mode c7cm $&c7cm d1cm $&d1cm rsum $&rsum"
-  ac dec 40 100 3g
+  ac dec 20 100 3g
   let whole = mag((v(xdut.c7p) - v(xdut.c7n)) / (v(inp) - v(inn)))
   let front = mag((v(xdut.d1p) - v(xdut.d1n)) / (v(inp) - v(inn)))
   if $mode = 0

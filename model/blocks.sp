@@ -1,4 +1,4 @@
-caylog model: dc laws of a cell, the differencing stage and a rectifier, the rssi load, and the comparator delay, one mode
+caylog model: dc laws of a cell, the differencing stage and a rectifier, and the rssi load, one mode
 .include header.spice
 .include netlist.spice
 .include params.inc
@@ -51,27 +51,10 @@ bextra 0 fsum i = {span} * v(extra)
 xrssi vdd 0 fsum frssi vbn mode modeb rssibuf
 cfrssi frssi 0 2p
 
-* comparator and output inverter, driven with cell 7's swing and edge through 500 ohm a side
-vkcm kcm 0 {cellcm}
-vtone tone 0 pulse({-swing} {swing} {0.25 / tone} {edge} {edge} {0.5 / tone - edge} {1 / tone})
-bkp kp 0 v = v(kcm) + 0.5 * v(tone)
-bkn kn 0 v = v(kcm) - 0.5 * v(tone)
-rkp kp kip 500
-rkn kn kin 500
-xcomp vdd 0 kip kin cout vbn mode modeb comparator
-xoutinv out cout vdd 0 sg13g2_inv_1
-xoutload outb out vdd 0 sg13g2_inv_1
-cload out 0 10f
-
 .control
 set wr_singlescale
 set wr_vecnames
 op
-if v(mode) > 0.5
-  set wide = 1
-else
-  set wide = 0
-end
 dc vdiff -0.6 0.6 5m
 let cell = v(cp) - v(cn)
 let front = v(dp) - v(dn)
@@ -86,13 +69,5 @@ wrdata rssi_dc.txt rssi sum
 ac dec 20 1k 100meg
 let rssi = mag(v(frssi))
 wrdata rssi_ac.txt rssi
-* three tone periods
-if $wide = 1
-  tran 0.1n 0.6u
-else
-  tran 2n 18.75u
-end
-let out = v(out)
-wrdata compare.txt out
 .endc
 .end

@@ -195,3 +195,25 @@ def test_model_refuses_a_garbled_parameter_file(tmp_path):
     (tmp_path / "params.txt").write_text(text)
     with pytest.raises(model.ModelError):
         model.model_sweep(tmp_path, "check", 1, 0.5, 5e6, 20 * math.log10(0.3), 20.0, 4, 3000.0, 3)
+
+
+def test_unsettled_modes_from_the_decks():
+    text = "point 0 c7cm 0.99 d1cm 0.95 rsum 0.04\nerror: mode 0 operating point not settled\n"
+    assert model.unsettled_modes(text) == {0}
+    assert model.unsettled_modes("error: transient starts from an unsettled operating point\n", mode=1) == set()
+    assert model.unsettled_modes("error: operating point not settled\n", mode=1) == {1}
+    assert model.unsettled_modes("all well\n") == set()
+    with pytest.raises(model.ModelError):
+        model.unsettled_modes("error: operating point not settled\n")
+
+
+def test_run_passes_on_only_an_unsettled_point(tmp_path):
+    script = tmp_path / "say.sh"
+    script.write_text("#!/bin/sh\necho \"$1\"\n")
+    script.chmod(0o755)
+    text = model.run([str(script), "error: mode 0 operating point not settled"], tmp_path, "a.log", unsettled=True)
+    assert model.unsettled_modes(text) == {0}
+    with pytest.raises(model.ModelError):
+        model.run([str(script), "error: mode 0 operating point not settled"], tmp_path, "b.log")
+    with pytest.raises(model.ModelError):
+        model.run([str(script), "error: cannot open"], tmp_path, "c.log", unsettled=True)
