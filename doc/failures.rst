@@ -161,3 +161,5 @@ The model's first deck of the strip ran its ac and its staircase in one circuit,
 The first four-level transistor staircase settled 2 µs a level at 1 MHz in mode 1, 2.6 time constants of the RSSI load, so each 20 dB step of the staircase was read about 6 mV short, and the slope error came to 4.7 % at typ. Each level now settles 4 µs. The rectifier law is taken with its output at the RSSI node's resting voltage, and at 0.4 V above it a rectifier gives 2 % less current (typ), so the model lets the rectified current droop with the load's voltage. The rssi load's first sweep ran to 480 µA, far past its saturation, which made that droop read 3.5 times too small, and the sweep now spans about twice the rectifiers' full scale.
 
 In the same CI run the planted fault with single-finger rectifier tails was not counted as caught. The model bench missed model_slope at typ, fast and slow_cold (26.0 %, 27.2 % and 26.4 %), but at slow the fault cost the ac deck its mode 0 operating point, the bench stopped with an error, and a row with a run that gave no value is not a miss. The bench now models only the modes whose operating points settled, prints that a mode was left out, and reads a mode it cannot model as a miss (a slope error of 100 % for mode 1, all 24 symbols wrong for mode 0), as the benches print a failing figure for an unsettled operating point. The project's row model_function holds the model's burst to no symbol error at every corner, so a mode 0 that is left out fails it.
+
+CI on a clean clone of 68a0ce1 then took 1595 s, ended SIGNOFF OPEN for the strip with only the pending acquisition rows failing, and caught both circuit faults. With KLU the operating point of duty seed 3 converged only through ngspice's transient fallback, after gmin and source stepping failed, as it had in the earlier 20-seed run with KLU. Its transient passed the deck's first-point check, and it gave 48.995 % against 49.004 % for the same seed with Sparse, whose operating point converged directly (signoff sim duty, typ, seeds 1 to 3, which agree within 0.01 %). The duty deck keeps KLU for its run time, and the fallback is listed in ``signoff/pending``.

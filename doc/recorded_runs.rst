@@ -202,7 +202,7 @@ At ss_bcs the tone bench's operating point fell back to ngspice's transient op a
 Acquisition at slow and fast
 ----------------------------
 
-``make acquire`` runs the three acquisition benches at slow and fast, the two corners that CI leaves out, on the extracted core (commit b240b27).
+``make acquire`` runs the three acquisition benches at slow and fast, the two corners that CI leaves out, on the extracted core (commit b240b27). The acquisition decks have used KLU since commit fece3e2, and ``make acquire`` has not been run with it.
 
 .. list-table:: Acquisition at slow and fast (make acquire, extracted core, other blocks schematic)
    :header-rows: 1

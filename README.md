@@ -27,11 +27,13 @@ The offset loop averages cell 7 in a low-gm OTA on 2 × 100 pF of cap_cmim (gm_I
 | OUT | output | CMOS bit stream from an sg13g2_inv_1 |
 | RSSI | output | source follower into 2 pF |
 
-Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/caylog.spice` is the top level. The core (cells 1 to 7 with rectifiers R2 to R8) is the one drawn block. `layout/core.py` draws it with klayout.db and the kit's PCells, `signoff/core.toml` signs it off with DRC, LVS and its extracted netlist, and every bench of the strip simulates that extraction in place of the core's schematic (`doc/layout.rst`). Every other block is simulated from its schematic. The benches in `benches/` are plain ngspice decks, and `caylog/` holds the measurement code that turns their waveforms into figures.
+The datasheet is `doc/datasheet.rst`. The mode bit is a pin and the strip holds no logic, so there is no logic bench and no OpenROAD flow.
+
+Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/caylog.spice` is the top level. The core (cells 1 to 7 with rectifiers R2 to R8) is the one drawn block. `layout/core.py` draws it with klayout.db and the kit's PCells, `signoff/core.toml` signs it off with DRC, LVS and its extracted netlist, and every bench of the strip simulates that extraction in place of the core's schematic (`doc/layout.rst`). Every other block is simulated from its schematic. The benches in `benches/` are plain ngspice decks, and `caylog/` holds the measurement code that turns their waveforms into figures. `model/caylog.sv` is a real-number SystemVerilog model of the strip with the same pins. Its bench (`python3 -m caylog.model`, the row model_slope) simulates the blocks at the corner of the run, the core extracted, writes the model's parameters, runs the model in Icarus and compares its RSSI slope with a four-level transistor staircase at the same corner. Three planted faults, each a patch applied to a copy of the project, check that the sign-off catches a slip: single-finger rectifier tails (model_slope), crossed correction gates (loop_stability) and a swapped drain in the drawn input pair (LVS, `signoff/core.toml`).
 
 ## Results
 
-The figures come from `signoff run signoff/caylog.toml` on the drawing and decks of commit b240b27, with the core extracted and the other blocks on their schematics. The ac row's figures come from `signoff sim signoff/caylog.toml ac` at the four corners on the same commit, because the whole run was made before the ac deck got its nodeset. signoff labels these rows "on the schematic", because every block but the core has no layout. The corners are typ (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 105 °C), fast (ff, 1.32 V, −40 °C) and slow_cold (ss, 1.08 V, −40 °C). Every row that is not met at each corner stands in `signoff/pending`.
+The figures come from `signoff run signoff/caylog.toml` in CI on a clean clone of commit 68a0ce1, with the core extracted and the other blocks on their schematics. signoff labels these rows "on the schematic", because every block but the core has no layout. The corners are typ (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 105 °C), fast (ff, 1.32 V, −40 °C) and slow_cold (ss, 1.08 V, −40 °C). Every row that is not met at each corner stands in `signoff/pending`.
 
 | row | bench | limit | typ | slow | fast | slow_cold | status |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +43,7 @@ The figures come from `signoff run signoff/caylog.toml` on the drawing and decks
 | cascade_bw_m1 (MHz) | cascade | ≥ 15 | 30.5 | 29.2 | 31.4 | 25.1 | met |
 | noise_m1 (nV/√Hz, 1 MHz) | noise | ≤ 8 | 6.55 | 7.21 | 6.06 | 5.59 | met |
 | rssi_m0 (dB) | rssi_m0 | ≤ 1.5 | 0.37 | 0.33 | 0.24 | 0.22 | met |
-| rssi_m1 (dB) | rssi_m1 | ≤ 1.5 | 0.30 | 0.25 | 0.37 | 0.34 | met |
+| rssi_m1 (dB) | rssi_m1 | ≤ 1.5 | 0.30 | 0.26 | 0.38 | 0.32 | met |
 | RSSI slope, mode 0 (mV/dB) | rssi_m0 |  | 3.70 | 4.01 | 3.42 | 3.28 | |
 | RSSI slope, mode 1 (mV/dB) | rssi_m1 |  | 3.73 | 3.98 | 3.50 | 3.30 | |
 | function_corners (% frequency error) | tone | ≤ 1 | 0.0031 | 0.0020 | 0.0024 | 0.0072 | met |
@@ -55,19 +57,22 @@ The figures come from `signoff run signoff/caylog.toml` on the drawing and decks
 | acquire_mode, mode 0 to 1 (ms) | acquire_mode | ≤ 2 | 0.24 | – | 0.25 | stopped | pending |
 | acquire_mode, mode 1 to 0 (ms) | acquire_mode | ≤ 2 | 0.46 | – | 0.74 | no value | pending |
 | acquire_walk (ms) | acquire_walk | ≤ 2 | – | – | – | – | pending |
-| model_slope, group_delay | model | | | | | | not built |
+| model_slope (%, model against transistors) | model | ≤ 5 | 0.67 | 0.64 | 0.65 | 0.85 | met |
+| group_delay (ns, model, stretch) | model | ≤ 5 | 2.12 | 2.26 | 2.00 | 2.50 | met |
+| RSSI error over 0.3 to 300 mV in 1 dB steps (dB, model) | model |  | 0.32 | 0.21 | 0.35 | 0.42 | |
+| model_function (symbol errors of the 4-FSK burst, model) | model | 0 | 0 | 0 | 0 | 0 | met |
 
-The acquisition rows are the project's own, on a 1 mV tone at 80 kHz in mode 0, judged on OUT's duty over each period. CI runs them at typ and slow_cold, and `make acquire` runs them at slow and fast (`doc/recorded_runs.rst`). A dash means that the duty did not settle within 45 to 55 % in the record. Without a fast path OUT's duty stays at 100 % for the whole record after power-up (2.4 ms) and after the walked correction (2.1 ms), and at slow it is still 57.7 % (mode 0 to 1) and 38.7 % (mode 1 to 0) at the end of the 1.2 ms record after a MODE edge. At slow_cold the MODE-edge transient from mode 0 to 1 stopped with "timestep too small" at 12.3 µs, and from mode 1 to 0 its operating point fell back to ngspice's transient op, so neither gave a value. In every other run the operating point converged without that fallback. The drawn core's area, wiring and matching are in `doc/layout.rst`, and the crossing corners, the offset range, the error current and the forced common-mode run in `doc/recorded_runs.rst`.
+The acquisition rows are the project's own, on a 1 mV tone at 80 kHz in mode 0, judged on OUT's duty over each period. CI runs them at typ and slow_cold, and `make acquire` runs them at slow and fast (`doc/recorded_runs.rst`). A dash means that the duty did not settle within 45 to 55 % in the record. Without a fast path OUT's duty stays at 100 % for the whole record after power-up (2.4 ms) and after the walked correction (2.1 ms), and at slow it is still 57.7 % (mode 0 to 1) and 38.7 % (mode 1 to 0) at the end of the 1.2 ms record after a MODE edge. At slow_cold the MODE-edge transient from mode 0 to 1 stops with "timestep too small" at 18.6 µs, and from mode 1 to 0 ngspice's transient op fails, so neither gives a value. The operating point of duty seed 3 converged only through ngspice's transient fallback with KLU, and gave the same duty as with Sparse to 0.01 % (`doc/failures.rst`). In every other run the operating point converged without that fallback. The drawn core's area, wiring and matching are in `doc/layout.rst`, and the crossing corners, the offset range, the error current and the forced common-mode run in `doc/recorded_runs.rst`.
 
 ## Set-up and test
 
-The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
-python3 -m pip install numpy pytest klayout
+python3 -m pip install numpy pytest klayout matplotlib
 make test
 ```
 
-`make test` runs the unit tests, builds the core's GDS (`make layout`, from `layout/core.py` into `build/gds/core.gds`), extracts it with `signoff extract`, compares the finger count and width of every drawn device with the schematic (`make fingers`), writes the netlist that the strip simulates (`build/extracted/core_sim.spice`), then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make layout-png` renders `doc/core.png` from the GDS. `make sim` runs the tone, fsk and RSSI benches at typ and prints a table of their figures, and `make BENCH` (for example `make duty CORNER=slow`) runs one bench at one corner.
+`make test` runs the unit tests, builds the core's GDS (`make layout`, from `layout/core.py` into `build/gds/core.gds`), extracts it with `signoff extract`, compares the finger count and width of every drawn device with the schematic (`make fingers`), writes the netlist that the strip simulates (`build/extracted/core_sim.spice`), then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make layout-png` renders `doc/core.png` from the GDS, and `make plots` draws the datasheet's curves (`doc/rssi.png`, `doc/duty.png`, `doc/gain.png`, `doc/group_delay.png`) from the run folders of the last `signoff run` of the strip. `make sim` runs the tone, fsk and RSSI benches at typ and prints a table of their figures, and `make BENCH` (for example `make duty CORNER=slow`) runs one bench at one corner.
 
 `make recorded` runs the runs kept outside CI, one by one as `make forced_cm`, `make offset_range`, `make error_current`, `make crossings` and `make acquire`, on `runs/recorded.toml`, which adds the crossing corners to the strip's configuration (`make acquire` on the strip's own configuration). Their results, failures included, are in `doc/recorded_runs.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and every design failure met on the way, with its cause and fix, is in `doc/failures.rst`.
