@@ -220,6 +220,14 @@ def strip_point(text):
     return points
 
 
+def supply():
+    """The corner's supply voltage, which signoff gives every command."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise ModelError("SIGNOFF_VDD gives no supply voltage") from None
+
+
 def characterise(folder):
     """Parameters of both modes from the strip and the block decks."""
     levels = stimulus.rssi_amplitude_pwl(STAIRCASE, LEVELS_MV)
@@ -270,7 +278,7 @@ def characterise(folder):
         rssi_ac = read_table(folder / f"rssi_ac_m{mode}.txt", ["rssi"])
         compare = read_table(folder / f"compare_m{mode}.txt", ["out"])
         tone = COMPARE_TONE_HZ[mode]
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        vdd = supply()
 
         params[mode] = {
             "diff_gain": front_gain,
@@ -358,6 +366,7 @@ def main():
             if not (folder / name).exists() or not (folder / name).samefile(source):
                 shutil.copy(source, folder / name)
         shutil.copy(ROOT / "spice/caylog.spice", folder / "caylog.spice")
+        supply()
 
         params, points, unsettled = characterise(folder)
         # a mode whose operating point is not settled is not modelled, and its figures read as

@@ -217,3 +217,16 @@ def test_run_passes_on_only_an_unsettled_point(tmp_path):
         model.run([str(script), "error: mode 0 operating point not settled"], tmp_path, "b.log")
     with pytest.raises(model.ModelError):
         model.run([str(script), "error: cannot open"], tmp_path, "c.log", unsettled=True)
+
+
+def test_main_fails_without_the_supply(monkeypatch, tmp_path, capsys):
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert model.main() == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_VDD", "one volt")
+    assert model.main() == 1
