@@ -239,7 +239,7 @@ The idle supply current at typ is 0.970 mA in mode 1 and 0.282 mA in mode 0, tak
 Model
 -----
 
-``model/caylog.sv`` is a real-number SystemVerilog model with the pins of the strip (INP, INN and RSSI as reals, MODE and OUT as logic). The differencing stage and each cell are a limiting gain followed by one pole, ten rectifiers map their tap voltages through the measured rectifier laws into the RSSI load with its averaging pole, the offset loop is an integrator whose closed-loop corner is the measured one, and the comparator follows cell 7 after its measured delay. ``python3 -m caylog.model``, the model bench, takes every parameter from block simulations at the corner of the run. The table gives them at typ (model bench in the same CI run, extracted core).
+``model/caylog.sv`` is a real-number SystemVerilog model with the pins of the strip (INP, INN and RSSI as reals, MODE and OUT as logic). The differencing stage and each cell are a limiting gain followed by one pole, ten rectifiers map their tap voltages through the measured rectifier laws (at the input common mode for RA and R0, at the cells' for R1 to R8) into the RSSI load with its averaging pole, the offset loop is an integrator whose closed-loop corner is the measured one, and the comparator follows cell 7 after its measured delay. ``python3 -m caylog.model``, the model bench, takes every parameter from block simulations at the corner of the run. The table gives them at typ (model bench in the same CI run, extracted core).
 
 .. list-table::
    :header-rows: 1

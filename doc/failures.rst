@@ -140,7 +140,7 @@ Run time on the extracted core
 
 CI on a clean clone of bbfd12b took 2076 s. Scratch runs of the duty deck at typ (seed 0) with ngspice's statistics printed took 218 s, of which 127 s went to factoring the matrix and 77 s to loading the devices. With all 1,108 coupling capacitors between signal nets of the extracted core moved to ground the factoring took 24 s, and with only the 535 below 0.1 fF moved it took 108 s, so the fill-in comes from the larger couplings. Neither was kept, because both change the extracted netlist. KLU ran the same deck in 69 s (3 s of factoring) and gave the same duty to within 0.001 %, but at slow_cold it lost the mode 1 operating point of the ac and loop decks to ngspice's transient op and stopped the tone and rssi_m0 transients with "timestep too small" at inp (signoff sim, slow_cold). The duty and fsk decks, which run only at typ, now use KLU, after the 20 duty seeds gave 47.27 to 52.58 % as with Sparse and fsk gave no symbol error in 669 s against 1171 s (signoff sim, typ, both with other runs on the machine). The rssi_m1 deck uses it too, because it ran through at all four corners with it and gave errors of 0.30, 0.26, 0.38 and 0.32 dB at typ, slow, fast and slow_cold against 0.30, 0.25, 0.37 and 0.34 dB with Sparse, with the same slopes to 0.01 mV/dB (signoff sim, rssi_m1). Every other deck but the acquisition decks keeps Sparse.
 
-CI on a clean clone of 9eda79a, with KLU in the duty, fsk and rssi_m1 decks and the model bench in place, took 2209 s. Its spec runs ended after 1859 s, but from about 1460 s only the two MODE-edge acquisition runs at typ were left (643 s and 556 s, started at 1216 s because signoff takes the rows in order), and the planted faults then took 326 s more, the longest of them the model bench at four corners. The acquisition decks now use KLU as well. At typ they give the same figures (acquire_mode 0.24 ms and 0.46 ms, OUT at 100 % for the power-up and walk records) in about a third of the time. At slow_cold acquire_power and acquire_walk give the same figures, and acquire_mode still gives no value, the transient from mode 0 to 1 now stopping with "timestep too small" at 18.6 µs instead of 12.3 µs and the one from mode 1 to 0 losing its operating point (signoff sim, acquisition benches, typ and slow_cold). The model bench was cut from about 300 s to about 200 s a corner by a 500 kHz staircase averaged over one period, an ac sweep of 20 points a decade and a comparator fixture of its own.
+CI on a clean clone of 9eda79a, with KLU in the duty, fsk and rssi_m1 decks and the model bench in place, took 2209 s. Its spec runs ended after 1859 s, but from about 1460 s only the two MODE-edge acquisition runs at typ were left (643 s and 556 s, started at 1216 s because signoff takes the rows in order), and the planted faults then took 326 s more, the longest of them the model bench at four corners. The acquisition decks now use KLU as well. At typ they give the same figures (acquire_mode 0.24 ms and 0.46 ms, OUT at 100 % for the power-up and walk records) in about a third of the time. At slow_cold acquire_power and acquire_walk give the same figures, and acquire_mode still gives no value, the transient from mode 0 to 1 now stopping with "timestep too small" at 18.6 µs instead of 12.3 µs and the one from mode 1 to 0 losing its operating point (signoff sim, acquisition benches, typ and slow_cold). The model bench, which took 249 to 316 s a corner in that run, was cut by a 500 kHz staircase averaged over one period, an ac sweep of 20 points a decade and a comparator fixture of its own, and took 114 to 168 s a corner in the CI run of f1af9da.
 
 A netlist with the 189 parallel fingers of the extracted core joined into one device of ng fingers each, as LVS sees them, ran 25 % faster and gave the same drain current to 1e-9 in a DC sweep. The kit's model however gives four 1 µm fingers as one device 16 % less gate capacitance at 100 MHz than as four devices, and the extracted cascade rose from 30.5 to 34.3 MHz at typ, so the strip keeps Magic's separate fingers.
 
@@ -152,14 +152,14 @@ The first run of the planted fault with the correction gates crossed gave a loop
 The model's first runs
 ----------------------
 
-The first comparator fixture drove the comparator with a sine of cell 7's swing. At 160 kHz in mode 0 its rising edges came 30 ns after the sine's zero crossing and its falling edges 17 ns before, which is the comparator's offset at that slow slope and not its delay. The fixture now drives a pulse with the edge of a cell's pole and averages the delays of both edges.
+The first comparator fixture drove the comparator with a sine of cell 7's swing. At 160 kHz in mode 0 its rising edges came 30 ns after the sine's zero crossing and its falling edges 17 ns before, which is the comparator's offset at that slow slope and not its delay (scratch run of the model bench at typ). The fixture now drives a pulse with the edge of a cell's pole and averages the delays of both edges.
 
-The first model burst gave 15 symbol errors, with the Q channel stuck high. The model takes its operating point at its first step by setting the correction to the input it sees, and the testbench set its inputs only at that same step, so the Q model read an input of zero. The inputs now take their time-zero values before the first step, and the burst decodes every symbol, as the transistor burst does with its operating point.
+The first model burst gave 15 symbol errors at typ, with the Q channel stuck high (scratch run of the model bench). The model takes its operating point at its first step by setting the correction to the input it sees, and the testbench set its inputs only at that same step, so the Q model read an input of zero. The inputs now take their time-zero values before the first step, and the burst decodes every symbol, as the transistor burst does with its operating point.
 
 The model's first deck of the strip ran its ac and its staircase in one circuit, with the staircase's behavioural sources in series with the ac sources. At slow its mode 0 operating point fell back to ngspice's transient op, while the ac bench, which has plain sources, reaches it at every corner. The ac and the staircase now run as two decks, each with the sources and options of the bench it follows (ac and rssi_m1).
 
-The first four-level transistor staircase settled 2 µs a level at 1 MHz in mode 1, 2.6 time constants of the RSSI load, so each 20 dB step of the staircase was read about 6 mV short, and the slope error came to 4.7 % at typ. Each level now settles 4 µs. The rectifier law is taken with its output at the RSSI node's resting voltage, and at 0.4 V above it a rectifier gives 2 % less current (typ), so the model lets the rectified current droop with the load's voltage. The rssi load's first sweep ran to 480 µA, far past its saturation, which made that droop read 3.5 times too small, and the sweep now spans about twice the rectifiers' full scale.
+The first four-level transistor staircase settled 2 µs a level at 1 MHz in mode 1, 2.6 time constants of the RSSI load, so each 20 dB step of the staircase was read about 6 mV short, and the slope error came to 4.7 % at typ (scratch run of the model bench, extracted core). Each level now settles 4 µs. The rectifier law is taken with its output at the RSSI node's resting voltage, and at 0.4 V above it a rectifier gives 2 % less current (typ), so the model lets the rectified current droop with the load's voltage. The rssi load's first sweep ran to 480 µA, far past its saturation, which made that droop read 3.5 times too small, and the sweep now spans about twice the rectifiers' full scale.
 
-In the same CI run the planted fault with single-finger rectifier tails was not counted as caught. The model bench missed model_slope at typ, fast and slow_cold (26.0 %, 27.2 % and 26.4 %), but at slow the fault cost the ac deck its mode 0 operating point, the bench stopped with an error, and a row with a run that gave no value is not a miss. The bench now models only the modes whose operating points settled, prints that a mode was left out, and reads a mode it cannot model as a miss (a slope error of 100 % for mode 1, all 24 symbols wrong for mode 0), as the benches print a failing figure for an unsettled operating point. The project's row model_function holds the model's burst to no symbol error at every corner, so a mode 0 that is left out fails it.
+In the CI run of 9eda79a the planted fault with single-finger rectifier tails was not counted as caught. The model bench missed model_slope at typ, fast and slow_cold (26.0 %, 27.2 % and 26.4 %), but at slow the fault cost the ac deck its mode 0 operating point, the bench stopped with an error, and a row with a run that gave no value is not a miss. The bench now models only the modes whose operating points settled, prints that a mode was left out, and reads a mode it cannot model as a miss (a slope error of 100 % for mode 1, all 24 symbols wrong for mode 0), as the benches print a failing figure for an unsettled operating point. The project's row model_function holds the model's burst to no symbol error at every corner, so a mode 0 that is left out fails it.
 
 CI on a clean clone of 68a0ce1 then took 1595 s, ended SIGNOFF OPEN for the strip with only the pending acquisition rows failing, and caught both circuit faults. With KLU the operating point of duty seed 3 converged only through ngspice's transient fallback, after gmin and source stepping failed, as it had in the earlier 20-seed run with KLU. Its transient passed the deck's first-point check, and it gave 48.995 % against 49.004 % for the same seed with Sparse, whose operating point converged directly (signoff sim duty, typ, seeds 1 to 3, which agree within 0.01 %). The duty deck keeps KLU for its run time, and the fallback is listed in ``signoff/pending``.

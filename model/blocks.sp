@@ -25,6 +25,8 @@ xfirst vdd 0 dp dn fp fn vbn mode modeb gaincell
 
 * rectifier law at the input and at the cells' common mode, outputs held at the rssi node's
 * level with no signal, and a third at the cells' common mode with its output near full scale
+* r1 reads the differencing stage, whose common mode sits 26 to 103 mV below the cells' over
+* the corners and modes, and is given the cells' law
 xlawin vdd 0 lip lin sumin vbf mode modeb rectifier
 xlawcell vdd 0 lcp lcn sumcell vbf mode modeb rectifier
 xlawhigh vdd 0 lcp lcn sumhigh vbf mode modeb rectifier
