@@ -222,7 +222,7 @@ The small-signal gain from the pins to cell 7 is 91 to 108 dB over the corners. 
 Offset loop
 -----------
 
-The tone bench runs the strip with 15 mV of input offset at every corner, and the recorded offset-range run gives the range that the loop cancels at slow_cold (``doc/recorded_runs.rst``, schematic core). The loop's high-pass corner in mode 0 is 2.06 to 18.48 kHz and four times higher in mode 1 (model parameter, 16.9 kHz at typ), and its phase margin is 78.6° to 88.2°. With a signal present the loop settles where the OTA's average output is zero, so OUT's duty follows the loop's error current. Over 20 mismatch seeds at typ the duty for a 1 mV tone at 80 kHz lies within 47.27 % to 52.58 %, the worse of the measured duty and the duty implied by the caps' drift.
+The tone bench runs the strip with 15 mV of input offset at every corner, and the recorded offset-range run gives the range that the loop cancels at slow_cold (``doc/recorded_runs.rst``, schematic core). The loop's high-pass corner in mode 0 is 2.06 to 18.48 kHz and about three times higher in mode 1 (16.9 kHz at typ), and its phase margin is 78.6° to 88.2°. With a signal present the loop settles where the OTA's average output is zero, so OUT's duty follows the loop's error current. Over 20 mismatch seeds at typ the duty for a 1 mV tone at 80 kHz lies within 47.27 % to 52.58 %, the worse of the measured duty and the duty implied by the caps' drift.
 
 .. image:: duty.png
 

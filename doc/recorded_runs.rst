@@ -146,7 +146,7 @@ At slow the mode 0 error current stays within the 4 pA of the budget (3.98 pA at
 Crossing runs
 -------------
 
-``make crossings`` runs the startup, ac, cascade, loop, tone and rssi_m0 benches once at the three crossings of the specification's ranges that the signoff corners leave out: ff_hot_low (ff, 1.08 V, 105 °C, bcs passives), ss_bcs (ss, 1.08 V, −40 °C, bcs passives) and ff_wcs (ff, 1.32 V, −40 °C, wcs passives). ss at −40 °C and 1.08 V with wcs passives is the signoff corner slow_cold.
+``make crossings`` runs the startup, ac, cascade, loop, tone and rssi_m0 benches once at three of the crossings of the specification's ranges that the signoff corners leave out: ff_hot_low (ff, 1.08 V, 105 °C, bcs passives), ss_bcs (ss, 1.08 V, −40 °C, bcs passives) and ff_wcs (ff, 1.32 V, −40 °C, wcs passives). ss at −40 °C and 1.08 V with wcs passives is the signoff corner slow_cold. At ss, 1.32 V, −40 °C (wcs passives) the strip's mode 0 operating point without input offset is found only through ngspice's transient fallback, and at ff, 1.32 V, 105 °C (bcs passives) the caps' common-mode loop loses its gain in mode 0 as at ff_hot_low.
 
 .. list-table:: Crossing runs (schematic)
    :header-rows: 1
