@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac cascade noise rssi_m0 rssi_m1 supply tone fsk duty loop startup model
 MAIN := tone fsk rssi_m0 rssi_m1
 
-.PHONY: all sim test unit fingers signoff pending stimulus lock layout layout-png plots $(BENCHES) recorded crossings offset_range error_current forced_cm acquire
+.PHONY: all sim test unit fingers latchup signoff pending stimulus lock layout layout-png plots $(BENCHES) recorded crossings offset_range error_current forced_cm acquire
 
 all: sim
 
@@ -53,6 +53,11 @@ unit:
 # finger counts and widths of the drawn core against its schematic, which lvs does not compare
 fingers: build/extracted/core.spice
 	$(PYTHON) -m caylog.fingers core build/extracted/core.spice spice/core.spice spice/gaincell.spice spice/rectifier.spice
+
+# every part of N+Activ in the p-well within the kit's LU.b distance of a substrate tie, which
+# the kit's deck tests only by interaction (doc/layout.rst)
+latchup: build/gds/core.gds
+	$(PYTHON) -m caylog.latchup build/gds/core.gds core
 
 # the configurations run side by side, each into its own log, printed whole once all have ended
 signoff: layout build/extracted/core_sim.spice
@@ -101,4 +106,4 @@ acquire:
 	$(SIGNOFF) sim $(CONFIG) acquire_power acquire_mode acquire_walk --corner slow,fast --out build/runs/acquire | tee build/runs/acquire.log
 
 # everything that CI runs
-test: unit fingers signoff pending
+test: unit fingers latchup signoff pending

@@ -19,6 +19,8 @@ WIRE = 0.3
 PAD = 0.29
 RESISTOR_PITCH = 1.9
 CELLS = 7
+# the left edge's substrate tie, more than 1 um from the n-wells, which start at x = -0.31
+TIE_X = -2.2
 
 
 def u(value):
@@ -123,8 +125,10 @@ class Row:
 
     def tap(self, kind, net):
         if kind == "ptap1":
-            self.instances.append((self.canvas.device(kind), self.x, 0.0))
-            self.terminals.append((self.x + 0.39, 0.5, net))
+            # as tall as the row's devices, so no part of a long finger lies far from a tie (LU.b)
+            l = max(self.height - 0.18, 0.78)
+            self.instances.append((self.canvas.device(kind, w="0.78u", l=size(l)), self.x, 0.0))
+            self.terminals.append((self.x + 0.39, l / 2, net))
             self.x += 1.2
             self.height = max(self.height, 1.0)
         else:
@@ -382,6 +386,17 @@ def core(layout):
             ends.setdefault(net, []).append(y)
     for net, ys in ends.items():
         canvas.box("Metal3", spine[net] - WIRE / 2, min(ys) - 0.5, spine[net] + WIRE / 2, max(ys) + 0.5)
+
+    # a substrate tie along the left edge, beside the first column's rows of n devices, which
+    # lie farther than 20 um from the ties at their rows' right ends (LU.b); joined to each VSS track
+    tied = [row for row in rows if "VSS" in row.spanning]
+    ys = [row.track_y("VSS") for row in tied]
+    ys += [row.Y(y) for row in tied for y in (0.0, row.height)]
+    y1, y2 = min(ys) - 0.4, max(ys) + 0.4
+    tie = canvas.device("ptap1", w="0.78u", l=size(round(y2 - y1, 2)))
+    top.insert(db.CellInstArray(tie.cell_index(), db.Trans(db.Point(u(TIE_X), u(y1)))))
+    for row in tied:
+        canvas.via1(TIE_X + 0.39, row.track_y("VSS"))
 
     # the first column's jogs get the stub that a previous column's outputs would give
     pair = rows[2]

@@ -73,6 +73,6 @@ python3 -m pip install numpy pytest klayout matplotlib
 make test
 ```
 
-`make test` runs the unit tests, builds the core's GDS (`make layout`, from `layout/core.py` into `build/gds/core.gds`), extracts it with `signoff extract`, compares the finger count and width of every drawn device with the schematic (`make fingers`), writes the netlist that the strip simulates (`build/extracted/core_sim.spice`), then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make layout-png` renders `doc/core.png` from the GDS, and `make plots` draws the datasheet's curves (`doc/rssi.png`, `doc/duty.png`, `doc/gain.png`, `doc/group_delay.png`) from the run folders of the last `signoff run` of the strip. `make sim` runs the tone, fsk and RSSI benches at typ and prints a table of their figures, and `make BENCH` (for example `make duty CORNER=slow`) runs one bench at one corner.
+`make test` runs the unit tests, builds the core's GDS (`make layout`, from `layout/core.py` into `build/gds/core.gds`), extracts it with `signoff extract`, compares the finger count and width of every drawn device with the schematic (`make fingers`), measures the largest distance from any part of N+Activ in the p-well to a substrate tie against the kit's rule LU.b (`make latchup`), writes the netlist that the strip simulates (`build/extracted/core_sim.spice`), then runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `make layout-png` renders `doc/core.png` from the GDS, and `make plots` draws the datasheet's curves (`doc/rssi.png`, `doc/duty.png`, `doc/gain.png`, `doc/group_delay.png`) from the run folders of the last `signoff run` of the strip. `make sim` runs the tone, fsk and RSSI benches at typ and prints a table of their figures, and `make BENCH` (for example `make duty CORNER=slow`) runs one bench at one corner.
 
 `make recorded` runs the runs kept outside CI, one by one as `make forced_cm`, `make offset_range`, `make error_current`, `make crossings` and `make acquire`, on `runs/recorded.toml`, which adds the crossing corners to the strip's configuration (`make acquire` on the strip's own configuration). Their results, failures included, are in `doc/recorded_runs.rst`. The design review's findings and the test or run that covers each are in `doc/design_review.rst`, and every design failure met on the way, with its cause and fix, is in `doc/failures.rst`.
