@@ -20,7 +20,9 @@ crssi rssi 0 2p
 * first-order gear, because second order stalled with "timestep too small" at inp near
 * random zero crossings of the input. The operating point stalled at slow_cold in mode 1 with
 * gmin steps of three (doc/failures.rst), and steps of four reach it at every corner.
-.options maxord=1 gminfactor=4
+* trtol of 3 in place of 7 takes shorter steps at the cascade's edges, where the default stalled
+* at slow_cold with "timestep too small" (doc/failures.rst, "Substrate ties of the drawn core").
+.options maxord=1 gminfactor=4 trtol=3
 .control
 set wr_singlescale
 set wr_vecnames
