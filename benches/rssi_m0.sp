@@ -22,9 +22,7 @@ crssi rssi 0 2p
 * random zero crossings of the input. The operating point stalled at slow with gmin steps of
 * three (doc/failures.rst), and steps of two reach it at every corner. On the extracted core
 * a 200 ns step limit stalled at slow_cold in the same way, so the step is held to 100 ns.
-* trtol of 3 in place of 7 takes shorter steps at the cascade's edges, where the default stalled
-* at slow_cold again (doc/failures.rst, "Substrate ties of the drawn core").
-.options maxord=1 gminfactor=2 trtol=3
+.options maxord=1 gminfactor=2
 .control
 save v(rssi) v(out) v(xdut.c7p) v(xdut.c7n) v(xdut.vref) v(xdut.corp) v(xdut.corn)
 

@@ -61,6 +61,8 @@ Electrical characteristics
 
 Every figure comes from ``signoff run signoff/caylog.toml`` in CI on a clean clone of commit 68a0ce1, with the core extracted from its drawing and every other block on its schematic, unless marked. Min and max are the least and greatest over the four corners, typ (tt, 1.2 V, 27 °C), slow (ss, 1.08 V, 105 °C, wcs passives), fast (ff, 1.32 V, −40 °C, bcs passives) and slow_cold (ss, 1.08 V, −40 °C, wcs passives). Figures marked model come from the real-number model with its parameters taken at the same corner.
 
+Since that run the core has gained the substrate ties that the kit's rule LU.b needs (doc/layout.rst). On that extraction the rssi_m0 transient at slow_cold stops with "timestep too small" and gives no value, so rssi_m0 stands in ``signoff/pending`` (doc/failures.rst, "Substrate ties of the drawn core").
+
 .. list-table::
    :header-rows: 1
 

@@ -163,3 +163,11 @@ The first four-level transistor staircase settled 2 µs a level at 1 MHz in mode
 In the CI run of 9eda79a the planted fault with single-finger rectifier tails was not counted as caught. The model bench missed model_slope at typ, fast and slow_cold (26.0 %, 27.2 % and 26.4 %), but at slow the fault cost the ac deck its mode 0 operating point, the bench stopped with an error, and a row with a run that gave no value is not a miss. The bench now models only the modes whose operating points settled, prints that a mode was left out, and reads a mode it cannot model as a miss (a slope error of 100 % for mode 1, all 24 symbols wrong for mode 0), as the benches print a failing figure for an unsettled operating point. The project's row model_function holds the model's burst to no symbol error at every corner, so a mode 0 that is left out fails it.
 
 CI on a clean clone of 68a0ce1 then took 1595 s, ended SIGNOFF OPEN for the strip with only the pending acquisition rows failing, and caught both circuit faults. With KLU the operating point of duty seed 3 converged only through ngspice's transient fallback, after gmin and source stepping failed, as it had in the earlier 20-seed run with KLU. Its transient passed the deck's first-point check, and it gave 48.995 % against 49.004 % for the same seed with Sparse, whose operating point converged directly (signoff sim duty, typ, seeds 1 to 3, which agree within 0.01 %). The duty deck keeps KLU for its run time, and the fallback is listed in ``signoff/pending``.
+
+Substrate ties of the drawn core
+--------------------------------
+
+The core as first drawn had one 0.78 µm ptap1 at the right end of each row of n devices. Parts of N+Activ lay up to 22.76 µm from any tie, against 20 µm in the kit's rule LU.b (``caylog/latchup.py`` on the GDS that ``layout/core.py`` drew at e82cfda): the first column's leftmost devices, about 27 µm from their row's tie, and the tops of the 20 µm input-pair fingers in every column, about 20 µm above theirs. The kit's DRC deck passed the core, because it tests LU.b by interaction, and a finger whose lower end reaches a tie passes there. Each row's tie is now as tall as its devices, and a tie runs down the core's left edge beside every row of n devices, joined to their VSS tracks, which brings the largest distance to 14.16 µm (``make latchup``, CI run of 59f2765). The cascade on the extracted core then gave 30.46 MHz at typ (``signoff sim signoff/core.toml cascade``, typ), against 30.5 MHz in the CI run of 68a0ce1.
+
+The whole CI run of 59f2765, the first with these ties, stopped the tone deck at slow_cold (mode 0, at 94.9 µs) and the rssi_m0 deck at slow_cold (at 246.8 µs) with "timestep too small" at inp, so function_corners and rssi_m0 gave no value there. The ties changed no device of the extraction and moved 41 of its 1,505 capacitors, none by more than 1.31 fF (MODEB to VSS). Scratch runs of both decks at slow_cold on that extraction stopped at the same times, and the tone deck did so with 100 Newton iterations a step (itl4) too and stopped at its first edge (5.0 µs) with second-order gear or trap. Each of reltol 5e-4, vntol 1e-6 and abstol 1e-13 ran the tone deck past 100 µs, reltol 5e-4 ran the rssi_m0 deck past 260 µs and vntol 1e-6 through its whole record, but abstol 1e-13 stopped it at 65.5 µs, and both reltol 5e-4 and vntol 1e-6 lost the rssi_m0 operating point at slow to the transient op (scratch op runs). trtol, which sets only the time step and leaves the operating point alone, ran both decks through at slow_cold. trtol 1 or 3 in place of 7 ran the tone deck past 100 µs (scratch runs), and trtol 1, 2 and 3 ran the whole rssi_m0 record in 1027 s (signoff sim), 717 s and 580 s (scratch runs, three at a time), where the default had taken 410 s to its stop (scratch run, five at a time). At trtol 3 both decks gave at slow_cold 0.0073 % of frequency error in 7.0 minutes and 0.223 dB of RSSI error in 9.6 minutes (signoff sim, tone and rssi_m0, two at a time), against 0.0072 % and 0.22 dB in the CI run of 68a0ce1. In CI on 25d1382, with both decks at trtol 3, the tone deck ran through at all four corners in 7.0 to 10.4 minutes a run, but the rssi_m0 deck had not finished at typ after its 20 minutes, where it took about 11 minutes at the default trtol in the CI run of 59f2765. KLU with trtol 3 lost the rssi_m0 operating point at slow and at slow_cold to the transient op, and trtol 5 was not run to the end (scratch runs). The tone deck now sets trtol 3. The rssi_m0 deck keeps the default, so its stop at slow_cold stands in ``signoff/pending``. The cause inside ngspice is still not known, so a deck that stalls still fails its row.
+

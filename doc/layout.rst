@@ -41,6 +41,8 @@ The core is seven identical columns at a 29.1 µm pitch, in signal order from le
 
 VDD, VSS, VBN, VBF, MODE, MODEB and RSUM run as straps through all seven columns and meet on Metal3 spines at the left edge of the core, where they are labelled. A cell's outputs run on into the next column, where a jog of two Metal3 verticals takes them down to its input tracks. Cell 1 has the same jog, with a stub where a previous cell's outputs would arrive, and INP and INN are labelled at its end. Cell 7's outputs end at the right edge as OUTP and OUTN. Every port is labelled in the schematic's order, on Metal3 for the spines and on Metal2 for the signal ports.
 
+Every row of n devices ends at its right in a ptap1 as tall as its devices, and one ptap1 runs down the core's left edge, 2.2 µm left of the first column and more than 1 µm from the n-wells, beside every row of n devices, with a via to each of their VSS tracks. A column's leftmost devices lie beside the previous column's right-end ties, and the first column's beside the edge tie, so no part of N+Activ lies farther than 14.16 µm from a substrate tie (the middle of the lower rectifier-tail row; ``make latchup``, CI run of 25d1382), against 20 µm in the kit's rule LU.b. The kit's DRC deck tests LU.b by interaction, so a finger passes there when one end of it reaches a tie, whatever the distance of its other end. ``make latchup`` (``caylog/latchup.py``) measures every part of N+Activ in the p-well on the GDS, in CI.
+
 Matching
 --------
 
@@ -65,7 +67,7 @@ All devices of a kind face the same way. The two sides of every cell output are 
 Figures
 -------
 
-The figures below come from ``signoff run signoff/core.toml`` on commit b240b27 (DRC with the kit's KLayout deck, LVS by Magic and netgen, extraction with capacitance only).
+The figures below come from ``signoff run signoff/core.toml`` and ``make latchup`` in CI on a clean clone of commit 25d1382 (DRC with the kit's KLayout deck, LVS by Magic and netgen, extraction with capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -75,13 +77,15 @@ The figures below come from ``signoff run signoff/core.toml`` on commit b240b27 
    * - area (core.area_um2)
      - 29486 µm², 209.9 µm by 140.5 µm
    * - wiring capacitance (core.wiring_fF)
-     - 2535 fF
+     - 2537 fF
    * - wiring on one cell output, c3p, from build/extracted/core.spice
      - 50.1 fF, of which 5.7 fF to c3n
    * - wiring on cell 7's outputs (OUTP, OUTN)
      - 34.2 fF, 32.2 fF
    * - DRC errors
      - 0
+   * - largest distance from any part of N+Activ in the p-well to a substrate tie (``make latchup``)
+     - 14.16 µm, against 20 µm in the kit's rule LU.b
    * - devices in the extracted netlist
      - 567 (483 transistor fingers and 84 resistor segments), of which 140 are shorted dummies
 
@@ -89,7 +93,7 @@ The core's own row, core_bw_m1, runs the strip's cascade bench (benches/cascade.
 
 The layout fault (``tests/faults/swapped_pair_drain.patch``) puts the drain of one half of the INN device on OUTN, and LVS fails on it.
 
-The schematic of the core states the drawn finger count and width of every device and the drawn junction areas, because LVS merges parallel fingers and compares only their total width, while the kit's model gives a wide finger more current than the same width in narrow ones (doc/failures.rst, "Finger widths of the drawn core"). ``make fingers`` checks it: ``caylog/fingers.py`` groups the transistors of the extracted netlist and of the flattened schematic by model, length, gate and channel nets, and compares the finger count and each finger width of every group. On commit b240b27 it reports 182 groups and 371 fingers in agreement.
+The schematic of the core states the drawn finger count and width of every device and the drawn junction areas, because LVS merges parallel fingers and compares only their total width, while the kit's model gives a wide finger more current than the same width in narrow ones (doc/failures.rst, "Finger widths of the drawn core"). ``make fingers`` checks it: ``caylog/fingers.py`` groups the transistors of the extracted netlist and of the flattened schematic by model, length, gate and channel nets, and compares the finger count and each finger width of every group. In CI on commit 25d1382 it reports 182 groups and 371 fingers in agreement.
 
 Netlist of the strip
 --------------------

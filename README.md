@@ -62,7 +62,7 @@ The figures come from `signoff run signoff/caylog.toml` in CI on a clean clone o
 | RSSI error over 0.3 to 300 mV in 1 dB steps (dB, model) | model |  | 0.32 | 0.21 | 0.35 | 0.42 | |
 | model_function (symbol errors of the 4-FSK burst, model) | model | 0 | 0 | 0 | 0 | 0 | met |
 
-The acquisition rows are the project's own, on a 1 mV tone at 80 kHz in mode 0, judged on OUT's duty over each period. CI runs them at typ and slow_cold, and `make acquire` runs them at slow and fast (`doc/recorded_runs.rst`). A dash means that the duty did not settle within 45 to 55 % in the record. Without a fast path OUT's duty stays at 100 % for the whole record after power-up (2.4 ms) and after the walked correction (2.1 ms), and at slow it is still 57.7 % (mode 0 to 1) and 38.7 % (mode 1 to 0) at the end of the 1.2 ms record after a MODE edge. At slow_cold the MODE-edge transient from mode 0 to 1 stops with "timestep too small" at 18.6 µs, and from mode 1 to 0 ngspice's transient op fails, so neither gives a value. The operating point of duty seed 3 converged only through ngspice's transient fallback with KLU, and gave the same duty as with Sparse to 0.01 % (`doc/failures.rst`). In every other run the operating point converged without that fallback. The drawn core's area, wiring and matching are in `doc/layout.rst`, and the crossing corners, the offset range, the error current and the forced common-mode run in `doc/recorded_runs.rst`.
+Since then the core has gained the substrate ties that the kit's rule LU.b needs (`doc/layout.rst`). On that extraction the rssi_m0 transient at slow_cold stops with "timestep too small", so rssi_m0 gives no value there and stands in `signoff/pending`, and the tone deck runs at trtol 3 (`doc/failures.rst`, "Substrate ties of the drawn core"). The acquisition rows are the project's own, on a 1 mV tone at 80 kHz in mode 0, judged on OUT's duty over each period. CI runs them at typ and slow_cold, and `make acquire` runs them at slow and fast (`doc/recorded_runs.rst`). A dash means that the duty did not settle within 45 to 55 % in the record. Without a fast path OUT's duty stays at 100 % for the whole record after power-up (2.4 ms) and after the walked correction (2.1 ms), and at slow it is still 57.7 % (mode 0 to 1) and 38.7 % (mode 1 to 0) at the end of the 1.2 ms record after a MODE edge. At slow_cold the MODE-edge transient from mode 0 to 1 stops with "timestep too small" at 18.6 µs, and from mode 1 to 0 ngspice's transient op fails, so neither gives a value. The operating point of duty seed 3 converged only through ngspice's transient fallback with KLU, and gave the same duty as with Sparse to 0.01 % (`doc/failures.rst`). In every other run the operating point converged without that fallback. The drawn core's area, wiring and matching are in `doc/layout.rst`, and the crossing corners, the offset range, the error current and the forced common-mode run in `doc/recorded_runs.rst`.
 
 ## Set-up and test
 
