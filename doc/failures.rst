@@ -169,5 +169,4 @@ Substrate ties of the drawn core
 
 The core as first drawn had one 0.78 µm ptap1 at the right end of each row of n devices. Parts of N+Activ lay up to 22.76 µm from any tie, against 20 µm in the kit's rule LU.b (``caylog/latchup.py`` on the GDS that ``layout/core.py`` drew at e82cfda): the first column's leftmost devices, about 27 µm from their row's tie, and the tops of the 20 µm input-pair fingers in every column, about 20 µm above theirs. The kit's DRC deck passed the core, because it tests LU.b by interaction, and a finger whose lower end reaches a tie passes there. Each row's tie is now as tall as its devices, and a tie runs down the core's left edge beside every row of n devices, joined to their VSS tracks, which brings the largest distance to 14.16 µm (``make latchup``, CI run of 59f2765). The cascade on the extracted core then gave 30.46 MHz at typ (``signoff sim signoff/core.toml cascade``, typ), against 30.5 MHz in the CI run of 68a0ce1.
 
-The whole CI run of 59f2765, the first with these ties, stopped the tone deck at slow_cold (mode 0, at 94.9 µs) and the rssi_m0 deck at slow_cold (at 246.8 µs) with "timestep too small" at inp, so function_corners and rssi_m0 gave no value there. The ties changed no device of the extraction and moved 41 of its 1,505 capacitors, none by more than 1.31 fF (MODEB to VSS). Scratch runs of both decks at slow_cold on that extraction stopped at the same times, and the tone deck did so with 100 Newton iterations a step (itl4) too and stopped at its first edge (5.0 µs) with second-order gear or trap. Each of reltol 5e-4, vntol 1e-6 and abstol 1e-13 ran the tone deck past 100 µs, reltol 5e-4 ran the rssi_m0 deck past 260 µs and vntol 1e-6 through its whole record, but abstol 1e-13 stopped it at 65.5 µs, and both reltol 5e-4 and vntol 1e-6 lost the rssi_m0 operating point at slow to the transient op (scratch op runs). trtol, which sets only the time step and leaves the operating point alone, ran both decks through at slow_cold. trtol 1 or 3 in place of 7 ran the tone deck past 100 µs (scratch runs), and trtol 1, 2 and 3 ran the whole rssi_m0 record in 1027 s (signoff sim), 717 s and 580 s (scratch runs, three at a time), where the default had taken 410 s to its stop (scratch run, five at a time). At trtol 3 both decks gave at slow_cold 0.0073 % of frequency error in 7.0 minutes and 0.223 dB of RSSI error in 9.6 minutes (signoff sim, tone and rssi_m0, two at a time), against 0.0072 % and 0.22 dB in the CI run of 68a0ce1. In CI on 25d1382, with both decks at trtol 3, the tone deck ran through at all four corners in 7.0 to 10.4 minutes a run, but the rssi_m0 deck had not finished at typ after its 20 minutes, where it took about 11 minutes at the default trtol in the CI run of 59f2765. KLU with trtol 3 lost the rssi_m0 operating point at slow and at slow_cold to the transient op, and trtol 5 was not run to the end (scratch runs). The tone deck now sets trtol 3. The rssi_m0 deck keeps the default, so its stop at slow_cold stands in ``signoff/pending``. The cause inside ngspice is still not known, so a deck that stalls still fails its row.
-
+The whole CI run of 59f2765, the first with these ties, stopped the tone deck at slow_cold (mode 0, at 94.9 µs) and the rssi_m0 deck at slow_cold (at 246.8 µs) with "timestep too small" at inp, so function_corners and rssi_m0 gave no value there. The ties changed no device of the extraction and moved 41 of its 1,505 capacitors, none by more than 1.31 fF (MODEB to VSS). Scratch runs of both decks at slow_cold on that extraction stopped at the same times, and the tone deck did so with 100 Newton iterations a step (itl4) too and stopped at its first edge (5.0 µs) with second-order gear or trap. Each of reltol 5e-4, vntol 1e-6 and abstol 1e-13 ran the tone deck past 100 µs, reltol 5e-4 ran the rssi_m0 deck past 260 µs and vntol 1e-6 through its whole record, but abstol 1e-13 stopped it at 65.5 µs, and both reltol 5e-4 and vntol 1e-6 lost the rssi_m0 operating point at slow to the transient op (scratch op runs). trtol, which sets only the time step and leaves the operating point alone, ran both decks through at slow_cold. trtol 1 or 3 in place of 7 ran the tone deck past 100 µs (scratch runs), and trtol 1, 2 and 3 ran the whole rssi_m0 record in 1027 s (signoff sim), 717 s and 580 s (scratch runs, three at a time), where the default had taken 410 s to its stop (scratch run, five at a time). At trtol 3 both decks gave at slow_cold 0.0073 % of frequency error in 7.0 minutes and 0.223 dB of RSSI error in 9.6 minutes (signoff sim, tone and rssi_m0, two at a time), against 0.0072 % and 0.22 dB in the CI run of 68a0ce1. In CI on 25d1382, with both decks at trtol 3, the tone deck ran through at all four corners in 7.0 to 10.4 minutes a run, but the rssi_m0 deck had not finished at typ after its 20 minutes, where it took about 11 minutes at the default trtol in the CI run of 59f2765. KLU with trtol 3 lost the rssi_m0 operating point at slow and at slow_cold to the transient op, and trtol 5 was not run to the end (scratch runs). The tone deck now sets trtol 3. The rssi_m0 deck keeps the default, so its stop at slow_cold stands in ``signoff/pending``. The cause inside ngspice is still not known, so a deck that stalls still fails its row. CI on a clean clone of 08afcbf, with the tone deck at trtol 3 and the rssi_m0 deck at the default, took 2441 s against 1725 s for 59f2765. Its tone runs took 7 to 10 minutes a corner against 4.1 to 6.2 minutes at the default trtol in the CI run of 59f2765, and its rssi_m0 run at typ took 15 minutes against 11, with nothing else changed in either deck, so part of the difference is the machine's load.
