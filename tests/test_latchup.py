@@ -97,7 +97,7 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
     assert latchup.main([good, "top", "--rules", str(tmp_path / "none.json")]) == 2
 
 
-def test_rule_comes_from_the_kit(monkeypatch):
+def test_rule_fails_without_the_kit(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(latchup.LayoutError):
         latchup.rule()
